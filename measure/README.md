@@ -1,0 +1,66 @@
+# Phase measurement
+
+`phase_error` reads an ngspice transient and reports how far the fed-back phase (buffered P8) sits from the reference (buffered P0) after the pump is released. It prints the loop bench's figures `initial_error_ps`, `static_phase_error_ps` and `locked`, and two more that help when a run goes wrong.
+
+## How it measures
+
+We take the rising crossings of both vectors at the threshold, interpolated linearly between the two samples on either side of each crossing. Every fb edge after the release time is paired with the nearest ref edge. In lock P8 lines up with the reference edge of the next cycle, so that is the edge it pairs with. The error of a pair is t_fb - t_ref in picoseconds and is negative when P8 is early. For example, a P8 edge 30 ps ahead of the next reference edge gives -30 ps.
+
+The window is the last WINDOW pairs of the run. The first pair after release always stays outside it, so a run needs at least WINDOW + 1 pairs.
+
+An fb edge more than half a reference period before the first reference edge or after the last one has no partner in the record. It is dropped and not counted.
+
+## Usage
+
+```
+phase_error FILE --ref NAME --fb NAME --threshold VOLTS --release SECONDS [--window 50] [--limit-ps 40]
+```
+
+FILE must be written by `wrdata` after `set wr_singlescale` and `set wr_vecnames`, so it holds a single time column under a header line of vector names. Names are matched without regard to case, and `v(xdut.p0b)` and `xdut.p0b` name the same vector. The hierarchy is never dropped, so `p0b` will not find `v(xdut.p0b)`.
+
+| option | meaning | default |
+|---|---|---|
+| `--ref` | reference vector (buffered P0) | required |
+| `--fb` | fed-back vector (buffered P8) | required |
+| `--threshold` | crossing level in V | required |
+| `--release` | time in s after which fb edges are paired | required |
+| `--window` | number of final pairs that the static error and lock are judged on | 50 |
+| `--limit-ps` | largest error magnitude in the window that still counts as locked | 40 |
+
+## Results
+
+Each result is printed on its own line as `name = value`, in ps with three decimals.
+
+| figure | definition |
+|---|---|
+| `initial_error_ps` | magnitude of the error of the first pair after release |
+| `static_phase_error_ps` | magnitude of the mean error over the window |
+| `worst_error_ps` | largest error magnitude in the window |
+| `locked` | 1 when every error in the window is within the limit (inclusive), otherwise 0 |
+| `cycles` | number of pairs after release |
+
+On the committed ngspice case, where P8 trails P0 by 12.5 ps:
+
+```
+$ build/measure/phase_error tests/cases/phase_error/ngspice45_late_12p5ps.txt \
+    --ref 'v(xdut.p0b)' --fb 'v(xdut.p8b)' --threshold 0.9 --release 0 --window 2
+initial_error_ps = 12.500
+static_phase_error_ps = 12.500
+worst_error_ps = 12.500
+locked = 1
+cycles = 3
+```
+
+## Failures
+
+When the measurement can't be made, nothing is printed on stdout and the reason goes to stderr. The exit code is 2 for bad arguments and 1 for everything else: a missing or empty file, no header line, a repeated name in the header, a vector that is not in the header, a row that is short, long or not numeric, time that does not increase, a vector that never rises through the threshold, and fewer than WINDOW + 1 pairs. A loop that fails to lock is still measured and gives `locked = 0` with exit code 0.
+
+## Build and tests
+
+```
+cmake -S measure -B build/measure
+cmake --build build/measure
+ctest --test-dir build/measure
+```
+
+CTest runs two programs, and each ends with a line `N passed, N failed`. `edges_test` checks the reader, the interpolation, the pairing and the figures on synthetic waveforms with known answers. These include P8 late by 12.5 ps, P8 early by 30 ps, ref and fb swapped, an error decaying from -400 ps, a single cycle over the limit and the worst error placed first and last in the window. `cli_test` runs the command on the files in tests/cases/phase_error and on a decaying run written at test time, and also runs the built binary once. ngspice 45 wrote `ngspice45_late_12p5ps.txt` from the deck next to it, and the other files there are broken inputs that must fail.
