@@ -25,7 +25,7 @@ xcp up dn vctrl 0 cp_behavioural
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 80p 600n
+tran 80p 800n
 wrdata loop.dat v(p0b) v(p8b) v(vctrl)
 .endc
 .end
