@@ -40,7 +40,7 @@ XV4 vbn_f amp_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=
 XV5 vbn_f i_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA of the offset, unit of XB1
 XV6 vbn_f i_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA of the offset
 XV7 vbn_f vcasc fine_drain vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the delay cell tail cascode
-XV8 fine_drain vbn_f vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ same as the delay cell fine device
+XV8 fine_drain vbn_f vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the delay cell fine device
 
 * window references
 * The reference of each comparator steps by one 1 kOhm segment (10 mV) when its output is asserted.
