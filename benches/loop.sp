@@ -20,6 +20,10 @@
 .param release={preset_end + 2*period}
 .param stop={release + 130*period}
 
+* Band that the controller's search keeps at 250 MHz, taken from the vcdl bench's table at each corner. The fast
+* preset of band 0 leaves P8 late at the slow corner, so that corner (the only one at 1.71 V) starts in band 2.
+.param band_bit1={vdd < 1.75 ? 1 : 0}
+
 * supplies: the macro, and the bench's own drivers apart so power is the macro's alone
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -37,7 +41,8 @@ xdrive_preset0 preset_source 0 0 vbench vbench preset0 sky130_fd_sc_hd__buf_2
 xdrive_preset1 preset_source 0 0 vbench vbench preset1 sky130_fd_sc_hd__buf_2
 xdrive_pump pump_source 0 0 vbench vbench pump_en sky130_fd_sc_hd__buf_2
 xdrive_c0 0 0 0 vbench vbench coarse0 sky130_fd_sc_hd__buf_2
-xdrive_c1 0 0 0 vbench vbench coarse1 sky130_fd_sc_hd__buf_2
+vcode1 code1 0 {band_bit1*vdd}
+xdrive_c1 code1 0 0 vbench vbench coarse1 sky130_fd_sc_hd__buf_2
 xdrive_c2 0 0 0 vbench vbench coarse2 sky130_fd_sc_hd__buf_2
 xdrive_c3 0 0 0 vbench vbench coarse3 sky130_fd_sc_hd__buf_2
 
@@ -60,6 +65,8 @@ xlogic clk_logic 0 0 vbench vbench logic_clock sky130_fd_sc_hd__inv_4
 .tran 80p {stop} 0 80p
 .meas tran supply_current avg i(vdd) from={stop-50*period} to={stop}
 .meas tran power_mw param='-supply_current*vdd*1000'
+.meas tran logic_period trig v(clk_logic) val={vdd/2} rise=10 targ v(clk_logic) val={vdd/2} rise=11
+.meas tran clk_logic_ratio param='logic_period/period'
 .meas tran vctrl_end_v avg v(xdut.vctrl) from={stop-50*period} to={stop}
 
 .control

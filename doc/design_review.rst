@@ -86,8 +86,10 @@ built yet, the row says so and names the planned test, and the part stands on th
      - medium
      - Sampler threshold measured and given to the model, 150 ps of margin at both range ends, slow check 5 %
        inside the slow end.
-     - ``sampler`` block bench prints ``sampler_threshold_ps`` at tt. Model and logic-bench cases at 320 MHz
-       and just below 200 MHz come with the model (pending).
+     - ``sampler`` block bench prints ``sampler_threshold_ps``. At tt it reads -95 ps, so P8 may trail the
+       sampler clock by 95 ps and still read high, because the clock stage delays the sampling edge more
+       than the setup time. The model must take the measured value with its sign. Model and logic-bench cases
+       at 320 MHz and just below 200 MHz come with the model (pending).
    * - DR11
      - Kit flip-flops make the UP and DN overlap about 0.8 ns at ss, so 3 % of pump mismatch gives 24 ps.
      - high

@@ -42,7 +42,38 @@ ref_in -->| refbuf |--------->| cond -> cell0 -> cell1 -> ... -> cell8 -> dummy 
 Every figure below is from the transistor schematic (kit devices with junction areas and estimated wire
 loads), since nothing is drawn yet. The run that made each figure is named beside it.
 
-RESULTS_TABLE
+Rows of the specification (limits as locked in `signoff/bridl.limits.toml`):
+
+| figure | limit | tt | run |
+|---|---|---|---|
+| loop locked at 250 MHz (`lock_tt`) | 1 | 1 | `loop` bench, tt, schematic |
+| initial error, P8 early at pump release | at least 200 ps | 514 ps | `loop` bench, tt, schematic |
+| static phase error, P0 to P8 at the buffers | at most 40 ps | 6.7 ps (worst cycle 19.7 ps) | `loop` bench, tt, schematic |
+| power in lock, 250 MHz | at most 10 mW | 6.05 mW | `loop` bench, tt, schematic |
+| shortest line delay (top band, Vctrl 1.3 V) | at most 3.125 ns | 1.77 ns | `vcdl` bench, tt, schematic |
+| longest line delay (band 0, Vctrl 0.4 V) | at least 5.0 ns | 6.94 ns | `vcdl` bench, tt, schematic |
+| least band overlap | at least 10 % | 12.6 % | `vcdl` bench, tt, schematic |
+
+Design targets kept as the project's own rows:
+
+| figure | target | tt | run |
+|---|---|---|---|
+| longest line delay, against the 5.35 ns slow-end target | at least 5.35 ns | 6.94 ns | `vcdl` bench, tt, schematic |
+| swing at node 8 over node 1 | at least 95 % | 98.3 % | `vcdl` bench, tt, schematic |
+| UP and DN overlap, coincident inputs | at most 350 ps | 214 ps | `pfd` bench, tt, schematic |
+| pump ΔI/I over Vctrl 0.4 to 1.3 V | at most 1.5 % | CP_MISMATCH | `cp` bench, tt, schematic |
+
+The transistor loop settles from P8 514 ps early to within 40 ps in 42 reference cycles and then holds within 20 ps for
+the last 50 cycles of the run (`doc/plots/lock_tt.png`). The bench starts in band 0 at the fast preset and the loop settles with Vctrl near 0.99 V,
+and `clk_logic` runs at a quarter of the reference (ratio 4.001, same run). One loop run takes about 10 minutes
+on one thread.
+
+![lock transient](doc/plots/lock_tt.png) ![tuning](doc/plots/tuning_tt.png)
+
+The plots are drawn by `doc/plots/plot.py` from the `loop` and `vcdl` bench outputs named in their titles.
+
+Bandwidth, random jitter, cold-start lock time and the model's agreement come from the loop model, and the
+phase spacing and the supply jitter from their own benches. None of these is built yet.
 
 Figures that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI
 prints at the end of every run.
