@@ -61,7 +61,7 @@ Design targets kept as the project's own rows:
 | longest line delay, against the 5.35 ns slow-end target | at least 5.35 ns | 6.94 ns | `vcdl` bench, tt, schematic |
 | swing at node 8 over node 1 | at least 95 % | 98.3 % | `vcdl` bench, tt, schematic |
 | UP and DN overlap, coincident inputs | at most 350 ps | 214 ps | `pfd` bench, tt, schematic |
-| pump ΔI/I over Vctrl 0.4 to 1.3 V | at most 1.5 % | CP_MISMATCH | `cp` bench, tt, schematic |
+| pump ΔI/I over Vctrl 0.4 to 1.3 V | at most 1.5 % | 0.015 % | `cp` bench, tt, schematic |
 
 The transistor loop settles from P8 514 ps early to within 40 ps in 42 reference cycles and then holds within 20 ps for
 the last 50 cycles of the run (`doc/plots/lock_tt.png`). The bench starts in band 0 at the fast preset and the loop settles with Vctrl near 0.99 V,
