@@ -20,8 +20,9 @@
 .param release={preset_end + 2*period}
 .param stop={release + 130*period}
 
-* Band that the controller's search keeps at 250 MHz, taken from the vcdl bench's table at each corner. The fast
-* preset of band 0 leaves P8 late at the slow corner, so that corner (the only one at 1.71 V) starts in band 2.
+* Starting band at 250 MHz. At the fast preset band 0 leaves P8 late at the slow corner (the only one at 1.71 V),
+* and band 2 only 66 ps early, so that corner starts in band 3. The other corners start in band 0.
+.param band_bit0={vdd < 1.75 ? 1 : 0}
 .param band_bit1={vdd < 1.75 ? 1 : 0}
 
 * supplies: the macro, and the bench's own drivers apart so power is the macro's alone
@@ -40,7 +41,8 @@ xdrive_enable enable_source 0 0 vbench vbench enable sky130_fd_sc_hd__buf_2
 xdrive_preset0 preset_source 0 0 vbench vbench preset0 sky130_fd_sc_hd__buf_2
 xdrive_preset1 preset_source 0 0 vbench vbench preset1 sky130_fd_sc_hd__buf_2
 xdrive_pump pump_source 0 0 vbench vbench pump_en sky130_fd_sc_hd__buf_2
-xdrive_c0 0 0 0 vbench vbench coarse0 sky130_fd_sc_hd__buf_2
+vcode0 code0 0 {band_bit0*vdd}
+xdrive_c0 code0 0 0 vbench vbench coarse0 sky130_fd_sc_hd__buf_2
 vcode1 code1 0 {band_bit1*vdd}
 xdrive_c1 code1 0 0 vbench vbench coarse1 sky130_fd_sc_hd__buf_2
 xdrive_c2 0 0 0 vbench vbench coarse2 sky130_fd_sc_hd__buf_2
