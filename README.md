@@ -68,6 +68,22 @@ the last 50 cycles of the run (`doc/plots/lock_tt.png`). The bench starts in ban
 and `clk_logic` runs at a quarter of the reference (ratio 4.001, same run). One loop run takes about 10 minutes
 on one thread.
 
+The loop also locks at the slow and fast corners, although the specification's corner rows are not all met yet
+(see `signoff/pending`):
+
+| figure | ss (1.71 V, 125 °C) | ff (1.89 V, -40 °C) | run |
+|---|---|---|---|
+| locked | 1 | 1 | `loop` bench, schematic |
+| initial error (P8 early) | 266 ps, band 3 | 1202 ps, band 0 | `loop` bench, schematic |
+| static phase error | 12.1 ps | 3.9 ps | `loop` bench, schematic |
+| power | 5.83 mW | 6.36 mW | `loop` bench, schematic |
+| shortest and longest line delay | 2.33 and 8.81 ns | 1.37 and 5.60 ns | `vcdl` bench, schematic |
+| least band overlap | 13.1 % | 12.9 % | `vcdl` bench, schematic |
+| swing at node 8 over node 1 | 94.1 % (target 95 %) | 98.3 % | `vcdl` bench, schematic |
+
+At ff the fast preset of band 0 leaves P8 1.2 ns early, more than the 200 to 600 ps the bench aims for, because
+250 MHz sits near the slow end of band 0 there. The loop still pairs the right edges and locks.
+
 ![lock transient](doc/plots/lock_tt.png) ![tuning](doc/plots/tuning_tt.png)
 
 The plots are drawn by `doc/plots/plot.py` from the `loop` and `vcdl` bench outputs named in their titles.
