@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan of Bridl was reviewed against the specification before any circuit was drawn. Each finding below was
-worked out by hand with a concrete failing case, and the plan was changed to remove it. No limit of the
+Before any circuit was drawn, the plan of Bridl was worked through against the specification by readers who had
+no part in it. Each finding below came with a concrete failing case, worked out by hand, and the plan was changed
+to remove it. No limit of the
 specification was eased. A second reading of the plan added the cases R2-1 to R2-5 at the end of the table.
 
 The last column names the bench or run that covers the finding. Where that bench belongs to a part that is not
