@@ -39,7 +39,7 @@ ref_in -->| refbuf |--------->| cond -> cell0 -> cell1 -> ... -> cell8 -> dummy 
 
 ## Results
 
-Every figure below is from the transistor schematic (kit devices with junction areas and estimated wire
+Every figure below is from the last clean-clone CI run, on the transistor schematic (kit devices with junction areas and estimated wire
 loads), since nothing is drawn yet. The run that made each figure is named beside it.
 
 Rows of the specification (limits as locked in `signoff/bridl.limits.toml`):
@@ -48,7 +48,7 @@ Rows of the specification (limits as locked in `signoff/bridl.limits.toml`):
 |---|---|---|---|
 | loop locked at 250 MHz (`lock_tt`) | 1 | 1 | `loop` bench, tt, schematic |
 | initial error, P8 early at pump release | at least 200 ps | 514 ps | `loop` bench, tt, schematic |
-| static phase error, P0 to P8 at the buffers | at most 40 ps | 6.7 ps (worst cycle 19.7 ps) | `loop` bench, tt, schematic |
+| static phase error, P0 to P8 at the buffers | at most 40 ps | 6.7 ps (worst cycle 26.2 ps) | `loop` bench, tt, schematic |
 | power in lock, 250 MHz | at most 10 mW | 6.05 mW | `loop` bench, tt, schematic |
 | shortest line delay (top band, Vctrl 1.3 V) | at most 3.125 ns | 1.77 ns | `vcdl` bench, tt, schematic |
 | longest line delay (band 0, Vctrl 0.4 V) | at least 5.0 ns | 6.94 ns | `vcdl` bench, tt, schematic |
@@ -63,9 +63,9 @@ Design targets kept as the project's own rows:
 | UP and DN overlap, coincident inputs | at most 350 ps | 214 ps | `pfd` bench, tt, schematic |
 | pump ΔI/I over Vctrl 0.4 to 1.3 V | at most 1.5 % | 0.015 % | `cp` bench, tt, schematic |
 
-The transistor loop settles from P8 514 ps early to within 40 ps in 42 reference cycles and then holds within 20 ps for
+The transistor loop settles from P8 514 ps early to within 40 ps in 42 reference cycles and then holds within 27 ps for
 the last 50 cycles of the run (`doc/plots/lock_tt.png`). The bench starts in band 0 at the fast preset and the loop settles with Vctrl near 0.99 V,
-and `clk_logic` runs at a quarter of the reference (ratio 4.001, same run). One loop run takes about 10 minutes
+and `clk_logic` runs at a quarter of the reference (ratio 3.999, same run). One loop run takes about 10 minutes
 on one thread.
 
 The loop also locks at the slow and fast corners, although the specification's corner rows are not all met yet
@@ -74,8 +74,8 @@ The loop also locks at the slow and fast corners, although the specification's c
 | figure | ss (1.71 V, 125 °C) | ff (1.89 V, -40 °C) | run |
 |---|---|---|---|
 | locked | 1 | 1 | `loop` bench, schematic |
-| initial error (P8 early) | 266 ps, band 3 | 1202 ps, band 0 | `loop` bench, schematic |
-| static phase error | 12.1 ps | 3.9 ps | `loop` bench, schematic |
+| initial error (P8 early) | 266 ps, band 3 | 1201 ps, band 0 | `loop` bench, schematic |
+| static phase error | 12.1 ps | 3.6 ps | `loop` bench, schematic |
 | power | 5.83 mW | 6.36 mW | `loop` bench, schematic |
 | shortest and longest line delay | 2.33 and 8.81 ns | 1.37 and 5.60 ns | `vcdl` bench, schematic |
 | least band overlap | 13.1 % | 12.9 % | `vcdl` bench, schematic |
