@@ -4,8 +4,9 @@ CONFIG := signoff/bridl.toml
 MEASURE := build/measure/phase_error
 MODEL := build/model/bridl_model
 SIGNOFF := signoff
+PYTHON_EXE ?= python3
 
-.PHONY: all measure model unit lint loop vcdl pfd cp reset supply supply-split spacing spacing-mismatch logic characterise reset-fault loop-range loop-behavioural test clean
+.PHONY: all measure model layout unit lint loop vcdl pfd cp reset supply supply-split spacing spacing-mismatch logic characterise reset-fault loop-range loop-behavioural test clean
 
 all: measure model
 
@@ -20,6 +21,10 @@ model: $(MODEL)
 $(MODEL): $(wildcard model/*.cpp model/*.hpp model/CMakeLists.txt model/tests/*.cpp model/tests/*.hpp rtl/*.sv)
 	cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release
 	cmake --build build/model -j 4
+
+# the delay line's layout, drawn by Magic's device procedures and placed by the script
+layout:
+	$(PYTHON_EXE) layout/vcdl.py
 
 unit: measure model lint
 	ctest --test-dir build/measure --output-on-failure
@@ -86,9 +91,14 @@ loop-behavioural: measure
 		ngspice -b ../../sim/loop_behavioural.sp > loop_behavioural.log
 	$(MEASURE) build/behavioural/loop.dat --ref p0b --fb p8b --threshold 0.9 --release 200e-9 --window 50 --limit-ps 40
 
-# everything that CI runs
-test: unit
-	$(SIGNOFF) run $(CONFIG)
+# everything that CI runs; the drawn line's configuration runs beside the IP's
+test: unit layout
+	mkdir -p build
+	$(SIGNOFF) run signoff/vcdl.toml > build/vcdl_signoff.log 2>&1 & drawn=$$!; \
+	$(SIGNOFF) run $(CONFIG); ip=$$?; \
+	wait $$drawn; line=$$?; \
+	echo "signoff/vcdl.toml:"; cat build/vcdl_signoff.log; \
+	[ $$ip -eq 0 ] && [ $$line -eq 0 ]
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

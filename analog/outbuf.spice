@@ -38,17 +38,4 @@ XI6 drive stage2 vdd_quiet vdd_quiet sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48
 * The kit cell has high-Vt PMOS, so its input high at vdd_quiet (0.2 to 0.4 V below vdd) leaves it off.
 X1 drive vss vss vdd vdd out sky130_fd_sc_hd__inv_8
 
-* wire loads
-Cw_first_n first_n vss 2f
-Cw_first_p first_p vss 2f
-Cw_second_n second_n vss 2f
-Cw_second_p second_p vss 2f
-Cw_tail1 tail1 vss 2f
-Cw_tail2 tail2 vss 1f
-Cw_tail3 tail3 vss 1f
-Cw_mirror mirror vss 1f
-Cw_sum sum vss 1f
-Cw_stage1 stage1 vss 1f
-Cw_stage2 stage2 vss 1f
-Cw_drive drive vss 2f
 .ends outbuf

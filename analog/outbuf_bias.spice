@@ -10,6 +10,4 @@ XB3 bias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.
 XB4 bias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA diode, the tails are w/l multiples of it
 XCB bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against kicks from the nine tails
 
-* wire loads
-Cw_pgate pgate vss 2f
 .ends outbuf_bias

@@ -1,7 +1,10 @@
 * Bridl delay line: conditioning cell, cells 0 to 8, dummy and the nine output buffers
 
-* The buffer bias leaf is included here, so every deck that includes the line has it. ngspice keeps
-* the first definition of a subcircuit, and sign-off drops this copy when it lists the leaf as a cell.
+* The leaves are included here, so every deck that includes the line has them, and so the drawn
+* line's netlist check finds them. ngspice keeps the first definition of a subcircuit, and sign-off
+* drops these copies where it lists the leaves as cells.
+.include delay_cell.spice
+.include outbuf.spice
 .include outbuf_bias.spice
 
 .subckt vcdl ref_p ref_n vbp vbn_c vbn_f vcasc p0 p1 p2 p3 p4 p5 p6 p7 p8 vdd_quiet vdd vss
@@ -37,30 +40,5 @@ xbuf5 n5p n5n p5 buf_bias vdd_quiet vdd vss outbuf
 xbuf6 n6p n6n p6 buf_bias vdd_quiet vdd vss outbuf
 xbuf7 n7p n7n p7 buf_bias vdd_quiet vdd vss outbuf
 xbuf8 n8p n8n p8 buf_bias vdd_quiet vdd vss outbuf
-
-* wire loads
-Cw_ncp ncp vss 4f
-Cw_ncn ncn vss 4f
-Cw_n0p n0p vss 5f
-Cw_n0n n0n vss 5f
-Cw_n1p n1p vss 5f
-Cw_n1n n1n vss 5f
-Cw_n2p n2p vss 5f
-Cw_n2n n2n vss 5f
-Cw_n3p n3p vss 5f
-Cw_n3n n3n vss 5f
-Cw_n4p n4p vss 5f
-Cw_n4n n4n vss 5f
-Cw_n5p n5p vss 5f
-Cw_n5n n5n vss 5f
-Cw_n6p n6p vss 5f
-Cw_n6n n6n vss 5f
-Cw_n7p n7p vss 5f
-Cw_n7n n7n vss 5f
-Cw_n8p n8p vss 5f
-Cw_n8n n8n vss 5f
-Cw_ndp ndp vss 5f
-Cw_ndn ndn vss 5f
-Cw_buf_bias buf_bias vss 20f
 
 .ends vcdl

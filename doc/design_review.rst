@@ -203,3 +203,28 @@ figure is not met yet stands on the pending list (``signoff/pending``).
        every bench is held under half its limit in CPU time.
      - CPU times of every bench at every corner in the closing note of the issue; loop bench 823, 799
        and 964 s of CPU at tt, ss and ff in that CI run against its 35-minute limit.
+   * - DL1
+     - The drawn line's nodes carry about 64 fF of wiring and contact capacitance against the schematic's 5 fF
+       estimate, 13.7 fF of it to the complementary node; the first layout gave 114 fF.
+     - high
+     - The pair, the loads, the cascode and the node MIM share one row and channel, the buffer's first pair
+       sits by the node's link, and short devices sit at their channel. No node MIM from 9.5 to 73 fF held
+       every row on the extracted line, so the IP's configuration still simulates the schematic line.
+     - Node capacitances from ``signoff extract signoff/vcdl.toml vcdl``; ``vcdl``, ``model`` and ``spacing``
+       runs on the extracted line for each MIM tried (doc/notes/layout-node-parasitics.md). Open: pending
+       ``extracted_loop``.
+   * - DL2
+     - The drawn line must match its schematic and pass both DRC decks, and its buffers must reach their
+       pins alike.
+     - high
+     - Layout by script from Magic's kit devices, one column a stage, with the same tracks, jogs and links in
+       every column; wire loads dropped from the drawn leaves.
+     - ``signoff run signoff/vcdl.toml``: DRC zero in KLayout and Magic, LVS match, ``drawn_spacing_error``
+       at every corner; the fault ``crossed_buffer_inputs`` must fail LVS.
+   * - DL3
+     - The drawn buffers take 2.4 ns at ss from node to phase, against 1.65 ns on the schematic, because
+       their inner nodes carry 11 to 26 fF instead of 1 to 2 fF.
+     - medium
+     - None in the buffer yet. The vcdl and spacing benches' windows now allow for it.
+     - A run of the drawn line at ss, band 8, 0.85 V, 250 MHz (doc/notes/layout-back-in-the-loop.md); pending
+       ``outbuf_delay``.

@@ -59,6 +59,11 @@ cat > "$work/common.inc" <<EOF
 .include $root/analog/vcdl.spice
 .options noopiter
 EOF
+# A drawn line arrives flat, so the kit inverter that drives P0 in the detector and sampler decks
+# comes from the kit's library.
+if ! grep -qi '^\.subckt[[:space:]]\+sky130_fd_sc_hd__inv_8[[:space:]]' "$SIGNOFF_NETLIST"; then
+    echo ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" >> "$work/common.inc"
+fi
 
 # block measurements
 cp "$here/line_circuit.inc" "$work/"

@@ -1,5 +1,6 @@
 Bridl noise bench: copies of one buffer block for its node kicks and device noise
 .include @HEADER@
+@LINE@
 .include @NETLIST@
 
 vdd vdd 0 {vdd}

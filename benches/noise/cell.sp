@@ -1,5 +1,6 @@
 Bridl noise bench: one delay cell at its crossing, between a driver and its line load
 .include @HEADER@
+@LINE@
 .include @NETLIST@
 
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 Bridl noise bench: bias network, reference buffer and line at DC, control voltage held at its lock value
 .include @HEADER@
+@LINE@
 .include @NETLIST@
-.include @ROOT@/analog/vcdl.spice
 @NODESETS@
 
 vdd vdd 0 {vdd}
@@ -12,6 +12,9 @@ vdd vdd 0 {vdd}
 
 * the IP's blocks as the top connects them, without the detector, pump, sampler and divider
 @BLOCKS@
+
+* node loads of a drawn line
+@WIRING@
 
 * bias outputs of the blocks left out
 @SINKS@

@@ -1,7 +1,7 @@
 Bridl noise bench: delay line on held bias lines, charge kicks and bias steps
 .include @HEADER@
+@LINE@
 .include @NETLIST@
-.include @ROOT@/analog/vcdl.spice
 
 vdd vdd 0 {vdd}
 
@@ -18,6 +18,9 @@ rin_p src_p ref_p 300
 rin_n src_n ref_n 300
 
 @DUT@
+
+* node loads of a drawn line
+@WIRING@
 
 * ADC sampling switch and one gate on each phase
 @LOADS@

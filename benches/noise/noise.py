@@ -49,10 +49,26 @@ class Run:
         with open(os.path.join(self.work, ".spiceinit"), "w") as handle:
             handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         self.log = open(os.path.join(self.work, "noise.log"), "w")
+        # The noise sources and sensitivities are taken on the schematic line and its leaves, which come
+        # ahead of the netlist, because a drawn line arrives flat and has no cells to take apart. The
+        # kit cells that the buffers use come along when the netlist does not bring them.
+        leaves = [os.path.join(self.root, "analog", name + ".spice")
+                  for name in ("vcdl", "delay_cell", "outbuf", "outbuf_bias")]
         self.lib = Library()
-        for path in (self.netlist, os.path.join(self.root, "analog", "vcdl.spice"),
-                     os.path.join(self.root, "analog", "bridl.spice")):
+        for path in leaves + [self.netlist, os.path.join(self.root, "analog", "bridl.spice")]:
             self.lib.add_file(path)
+        self.line = ".include %s" % leaves[0]
+        self.wiring = drawn_node_loads(self.netlist)
+        with open(self.netlist) as handle:
+            if not re.search(r"^\.subckt\s+sky130_fd_sc_hd__inv_8\s", handle.read(), re.M | re.I):
+                kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
+                                   "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+                self.line += "\n.include %s" % kit
+                with open(kit) as handle:
+                    cell = re.search(r"^\.subckt\s+sky130_fd_sc_hd__inv_8\s.*?^\.ends", handle.read(), re.M | re.S | re.I)
+                if cell is None:
+                    raise BenchError("no sky130_fd_sc_hd__inv_8 in %s" % kit)
+                self.lib.add_text(cell.group(0), kit)
 
     def note(self, text):
         self.log.write(text + "\n")
@@ -61,7 +77,8 @@ class Run:
     def deck(self, template, name, fields):
         with open(os.path.join(HERE, template)) as handle:
             text = handle.read()
-        fields = dict(fields, HEADER=self.header, NETLIST=self.netlist, ROOT=self.root)
+        fields = dict(fields, HEADER=self.header, NETLIST=self.netlist, ROOT=self.root, LINE=self.line,
+                      WIRING=self.wiring)
         for key, value in fields.items():
             text = text.replace("@%s@" % key, value)
         left = re.findall(r"@[A-Z0-9_]+@", text)
@@ -331,6 +348,42 @@ class LineMap:
     def pair_current(self, side):
         inst = self.pair[side]
         return "@m.xline.%s.%s.m%s[id]" % (self.cell0.name, inst.name, inst.ref)
+
+
+LINE_NODES = ["nc", "nd"] + ["n%d" % k for k in range(9)]
+
+
+def drawn_node_loads(netlist):
+    """Capacitors of a drawn line's nodes, lumped to ground on the schematic line that the noise decks run.
+
+    A drawn line arrives flat, with no cells to take apart, so the schematic line stands in for it and
+    carries each node's extracted capacitance. Its buffers' inner nodes keep the schematic's loads."""
+    with open(netlist) as handle:
+        text = handle.read().replace("\n+", " ")
+    body = re.search(r"^\.subckt\s+vcdl\s.*?^\.ends", text, re.M | re.S | re.I)
+    if body is None or re.search(r"\sdelay_cell\s*$", body.group(0), re.M):
+        return ""
+    nodes = {name + side: 0.0 for name in LINE_NODES for side in "pn"}
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0].lower().startswith("c"):
+            continue
+        value = spice_number(words[3])
+        for node in words[1:3]:
+            if node in nodes:
+                nodes[node] += value
+    missing = [node for node, value in nodes.items() if value <= 0]
+    if missing:
+        raise BenchError("the drawn line's netlist has no capacitance on %s" % ", ".join(sorted(missing)))
+    return "\n".join("cwire_%s xline.%s 0 %.4gf" % (node, node, value * 1e15) for node, value in sorted(nodes.items()))
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+    match = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", text)
+    if match is None:
+        raise BenchError("unreadable value %s in the drawn line's netlist" % text)
+    return float(match.group(1)) * scale.get(match.group(2)[:1].lower(), 1.0)
 
 
 BUFFER_PORTS = ("in_p", "in_n", "out", "vdd_quiet", "vdd", "vss")

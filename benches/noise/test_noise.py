@@ -337,5 +337,34 @@ class Bench(unittest.TestCase):
             noise.append_tables(write("corner = tt\n"), freq, tables)
 
 
+class DrawnLine(unittest.TestCase):
+    @staticmethod
+    def flat_line(values):
+        lines = [".subckt vcdl ref_p ref_n vss", "XM0 n0p ncp a_1# vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 m=8"]
+        for index, (node, value) in enumerate(values.items()):
+            lines.append("C%d %s vss %s" % (index, node, value))
+        return "\n".join(lines + [".ends vcdl", ""])
+
+    def test_loads_of_each_node(self):
+        values = {name + side: "1f" for name in noise.LINE_NODES for side in "pn"}
+        values["n4p"] = "40.5f"
+        text = self.flat_line(values).replace(".ends vcdl", "C99 n4p n4n 2.5e-15\n.ends vcdl")
+        loads = noise.drawn_node_loads(write(text)).splitlines()
+        self.assertIn("cwire_n4p xline.n4p 0 43f", loads)
+        self.assertIn("cwire_n4n xline.n4n 0 3.5f", loads)
+        self.assertIn("cwire_ncp xline.ncp 0 1f", loads)
+        self.assertEqual(len(loads), 22)
+
+    def test_schematic_line_gets_none(self):
+        text = ".subckt vcdl a b vss\nxcell0 a b n0p n0n vbp vbn_c vbn_f vcasc vdd vss delay_cell\n.ends vcdl\n"
+        self.assertEqual(noise.drawn_node_loads(write(text)), "")
+
+    def test_node_without_capacitance_fails(self):
+        values = {name + side: "1f" for name in noise.LINE_NODES for side in "pn"}
+        del values["n7n"]
+        with self.assertRaisesRegex(noise.BenchError, "n7n"):
+            noise.drawn_node_loads(write(self.flat_line(values)))
+
+
 if __name__ == "__main__":
     unittest.main()

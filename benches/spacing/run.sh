@@ -37,15 +37,20 @@ if [ -n "${SIGNOFF_SEED:-}" ]; then
 fi
 
 # deck
-# The line is a level above the leaf cells, so it comes from analog/ unless the netlist brings its
-# own (a drawn and extracted line).
+# Blocks that the netlist does not bring come from analog/. The drawn line's own configuration lists
+# the line alone, so its bench takes the bias, regulator, splitter, DAC, replica and filter from there.
 deck=$folder/spacing.sp
 {
     echo "Bridl spacing bench at $corner, band $band${SIGNOFF_SEED:+, mismatch seed $SIGNOFF_SEED}"
     echo ".include \"$header\""
     echo ".include \"$netlist\""
-    if ! grep -qi '^\.subckt[[:space:]]\+vcdl[[:space:]]' "$netlist"; then
-        echo ".include \"$root/analog/vcdl.spice\""
+    for block in vcdl bias vreg refbuf coarse_dac replica loopfilter; do
+        if ! grep -qi "^\.subckt[[:space:]]\+$block[[:space:]]" "$netlist"; then
+            echo ".include \"$root/analog/$block.spice\""
+        fi
+    done
+    if ! grep -qi '^\.subckt[[:space:]]\+sky130_fd_sc_hd__inv_1[[:space:]]' "$netlist"; then
+        echo ".include \"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\""
     fi
     echo ".param band=$band code0=$((band & 1)) code1=$((band >> 1 & 1)) code2=$((band >> 2 & 1)) code3=$((band >> 3 & 1))"
     echo ".param vctrl_start=$vstart speed_start=$speed first_wave=$first_wave final_wave=$final_wave"

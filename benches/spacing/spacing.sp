@@ -1,7 +1,9 @@
 Bridl spacing bench: buffered phases in the 250 MHz band, Vctrl searched until P8 - P0 = T
 
 .param period=4n
+.param lead=0.2n
 .csparam per={period}
+.csparam lead={lead}
 .csparam supply={vdd}
 .csparam band_code={band}
 .csparam vctrl_start={vctrl_start}
@@ -29,7 +31,7 @@ Vpreset0 preset0 0 0
 Vpreset1 preset1 0 0
 
 * reference through 100 Ohm with 100 ps edges
-Vsrc ref_src 0 pulse(0 {vdd} 1n 100p 100p {period/2-100p} {period})
+Vsrc ref_src 0 pulse(0 {vdd} {lead} 100p 100p {period/2-100p} {period})
 Rsrc ref_src ref_in 100
 
 * line and its bias
@@ -102,7 +104,9 @@ Cw_vdd_quiet vdd_quiet 0 50f
 Cw_vctrl vctrl 0 10f
 Cw_p0 p0 0 10f
 
-.options method=trap klu
+* Each operating point goes straight to gmin stepping, because the plain Newton start never converges
+* here and only adds about 100 iterations.
+.options method=trap klu noopiter
 
 .control
 set num_threads=1
@@ -118,7 +122,7 @@ let wave_final = final_wave
 let wave = first_wave
 let half = supply/2
 let step = per/200
-let tstop = 1n + wave*per + 3.5n
+let tstop = lead + wave*per + 3.5n
 let runs_max = 12
 let vlow = 0.45
 let vhigh = 1.25
@@ -268,7 +272,7 @@ while runs < runs_max and done = 0
     if done = 0 and wave < 9
       let later = 1
       let wave = wave + 1
-      let tstop = 1n + wave*per + 3.5n
+      let tstop = lead + wave*per + 3.5n
     end
   end
 
@@ -315,7 +319,7 @@ while runs < runs_max and done = 0
   * Later runs stop just after the P0 rise that follows the wavefront.
   if short = 1
     let wave = wave_final
-    let tstop = 1n + wave*per + 3.5n
+    let tstop = lead + wave*per + 3.5n
   end
   if short = 0 and t0 > 0 and done = 0 and later = 0
     let tstop = t0 + per + 0.6n
@@ -366,7 +370,7 @@ while runs < runs_max and done = 0
     let have_above = 0
     let turned = 0
     let peak_run = 0
-    let tstop = 1n + wave*per + 3.5n
+    let tstop = lead + wave*per + 3.5n
   end
 
   * top of the turned curve
@@ -490,13 +494,15 @@ if done = 0
 end
 
 * own delay of the P0 and P8 buffers, from the differential zero crossing of their line node
+* The drawn line's buffers take 2 ns and more, longer than a half period, so the node crossing is
+* looked for from a whole period before the buffered edge.
 let n0 = -1
 let n8 = -1
 if done = 1
   let vn0 = v(xline.n0p) - v(xline.n0n)
   let vn8 = v(xline.n8p) - v(xline.n8n)
-  let from0 = t[0] - per/2
-  let from8 = t[8] - per/2
+  let from0 = t[0] - per
+  let from8 = t[8] - per
   meas tran n0 when vn0=0 rise=1 from=$&from0
   meas tran n8 when vn8=0 rise=1 from=$&from8
 end

@@ -40,8 +40,9 @@ ref_in -->| refbuf |--------->| cond -> cell0 -> cell1 -> ... -> cell8 -> dummy 
 ## Results
 
 Every figure below is from the clean-clone CI run of commit 4769267 on 2026-12-21 (`.ci/run`, which ends in
-`signoff run signoff/bridl.toml`), on the transistor schematic (kit devices with junction areas and estimated
-wire loads), since nothing is drawn yet, unless the run column says otherwise. Bandwidth, lock time and random jitter come from the loop model,
+`signoff run signoff/bridl.toml`), on the transistor schematic (kit devices with junction areas and the
+estimated wire loads it then carried), unless the run column says otherwise. The line has since been drawn
+(see below); its drawn leaves no longer carry wire loads, and its node MIM grew by the 5 fF they held. Bandwidth, lock time and random jitter come from the loop model,
 whose parameters the model bench measures on the same schematic at each corner. Random jitter is an
 estimate: device noise from .noise at the cycle's bias points, shaped by each node's impulse sensitivity and
 by the loop.
@@ -160,9 +161,63 @@ tests, 42 for the rows and 11.5 for the planted faults.
 The run is longer than the 45 minutes aimed at. The compare bench at ff starts late in the queue and sets the
 end of the rows, and the fault reruns the model bench at every corner after them.
 
+## The drawn delay line
+
+The delay line and its nine output buffers are drawn by `layout/vcdl.py` (`make layout`). Magic's sky130
+procedures draw each kit device once, with its own guard ring, and the script places them in two rows a
+block and wires them by coordinates: metal3 stubs drop from every terminal to metal2 tracks in a channel
+beside each row, and metal4 connectors join the nets that both channels carry. The conditioning cell, cells
+0 to 8 and the dummy sit in one row of equal columns, so each node leaves its stage on the same tracks, jogs
+into the next column in the same place and climbs to its buffer on the same metal4 link. The buffers form
+the row above, with the buffer bias over the conditioning cell and the dummy's load over the dummy. The
+input pairs are four units of four fingers in ABBA order, the loads and the buffers' pairs the same. The GDS
+and the project's extraction go to `build/layout/` and are never committed; `doc/plots/layout_vcdl.png` is
+drawn from the GDS by `layout/plot.py`.
+
+The drawn block is 742.28 by 116.30 um, 86,327 um2 (the figure `vcdl.area_um2` of `signoff/vcdl.toml`). The
+whole macro is about 0.22 mm2 by estimate: `python3 layout/area.py 86327` takes every other block's
+transistor footprints at the 9.8 times that the drawn line needed for its routing, and its MIM capacitors,
+resistors and bipolars at 1.3 times their own.
+
+| block | transistors (um2) | passives (um2) | drawn or estimated (um2) |
+|---|---|---|---|
+| vcdl, drawn | 8131 | 5045 | 86327 |
+| bias | 1441 | 8202 | 24797 |
+| vreg | 555 | 18316 | 29259 |
+| refbuf | 245 | 0 | 2400 |
+| coarse_dac | 700 | 260 | 7203 |
+| replica | 423 | 512 | 4812 |
+| pfd | 699 | 52 | 6930 |
+| cp | 3096 | 1433 | 32231 |
+| loopfilter | 2130 | 2501 | 24145 |
+| sampler | 168 | 0 | 1645 |
+| div4 | 186 | 0 | 1821 |
+| macro, estimate | | | 221570 |
+
+`signoff/vcdl.toml` judges the drawn line alone: DRC with no error in the kit's KLayout deck and in Magic's
+full rules, LVS, extraction, and the row `drawn_spacing_error` with the spacing bench on the extracted line at
+every corner. A planted fault crosses the inputs of buffer 4, which LVS must catch. It simulates the project's
+own extraction, `build/layout/vcdl.spice`, which `layout/vcdl.py` writes with Magic: the sign-off's
+capacitance-only extraction, with the parallel fingers of each device merged into one instance with m and
+the fingers' mean junction areas. It runs in a third of the time of the sign-off's, which keeps one instance a
+finger (doc/notes/layout-back-in-the-loop.md).
+
+The IP's configuration, `signoff/bridl.toml`, still simulates the schematic line, so every figure in the
+Results above is a schematic figure. The clean-clone CI of 1743268, with the drawn leaves' wire loads gone,
+left range_long at ff at 5.591 ns and the model could not lock at 200 MHz there, so the node MIM grew from
+73 to 79 fF (6.1 um square); on that schematic the model bench at ff gives 4.66 to 5.15 MHz and 3.62 us, and
+the vcdl bench at ss 2.320 to 9.923 ns, 11.10 % overlap and 97.68 % swing (`signoff sim signoff/bridl.toml
+model --corner ff` and `vcdl --corner ss`). The drawn nodes carry about 64 fF of wiring and contact capacitance
+each, against the schematic's 5 fF estimate, and no node MIM tried on the extracted line held every row. With
+the schematic's 73 fF the bands overlap by 13.2 % and node 8 keeps 97.1 % of node 1's swing at ss, but the line
+needs band 4 at tt and band 6 at ss to reach 4 ns, and there the spacing bench's line loses its pulse at P8 at
+ss and turns over 10 ps short of the period at tt. With 9.5 to 34 fF the bands overlap by only 9.1 to 10.6 % at
+ss. The runs are listed in doc/notes/layout-node-parasitics.md, and the part stands open in
+`signoff/pending` (`extracted_loop`). The drawn leaves have lost their estimated wire loads, as LVS requires.
+
 ## Building and testing
 
-The project needs the machine's ngspice 45, Icarus Verilog, Verilator, the sky130A kit under `PDK_ROOT`, CMake,
+The project needs the machine's ngspice 45, Icarus Verilog, Verilator, Magic, the klayout module of `PYTHON_EXE`, the sky130A kit under `PDK_ROOT`, CMake,
 a C++17 compiler, `/usr/bin/python3` with numpy, and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
@@ -170,7 +225,7 @@ On a fresh machine, two commands set up and run everything:
 
 ```
 make loop     # builds the measurement, runs the transistor loop at the typical corner and prints its figures
-make test     # everything CI runs: unit tests and lint, then signoff run on signoff/bridl.toml
+make test     # everything CI runs: unit tests and lint, the line's layout, then signoff run on signoff/bridl.toml and signoff/vcdl.toml
 ```
 
 `.ci/run` installs the packages that the build uses and calls `make test`.
@@ -182,6 +237,7 @@ Other targets:
 | `make vcdl`, `pfd`, `cp`, `supply`, `reset` | one bench at the typical corner |
 | `make spacing` | the spacing bench without mismatch at tt |
 | `make logic` | the controller's scenario cases around the loop model |
+| `make layout` | the delay line's GDS in `build/layout/` |
 | `make unit`, `make lint` | the C++ and Python unit tests, and Verilator's lint of the controller |
 | `make characterise` | the model bench at tt, ss and ff, keeping the parameter files in `tests/cases/model/` |
 | `make spacing-mismatch` | 20 mismatch samples of the spacing bench and of the line mismatch deck, outside CI |
@@ -196,6 +252,7 @@ Other targets:
 |---|---|
 | `analog/` | one block a file, hand-written SPICE on kit devices, and the two levels above (`vcdl.spice`, `bridl.spice`) |
 | `benches/` | ngspice testbenches, the sign-off benches and the block benches |
+| `layout/` | the delay line's layout script, its plot and the macro's area estimate |
 | `rtl/` | the controller `bridl_ctrl` in SystemVerilog |
 | `model/` | the C++ loop model around the Verilated controller, and the logic bench |
 | `measure/` | C++ phase measurement used by the loop bench, with its tests |

@@ -1,0 +1,55 @@
+# The extracted line in the IP's benches
+
+Each item was seen in a run of one bench at one corner with `signoff sim signoff/bridl.toml BENCH --corner
+CORNER` (or signoff/vcdl.toml for the drawn spacing row) once the line's cell took the layout key and
+the project's extraction (build/layout/vcdl.spice, written by layout/vcdl.py).
+
+- Simulation cost: the sign-off's own extraction keeps one instance a finger, 871 in all, and a spacing run
+  cost 1.9 times the schematic's a time point. The project's extraction is the same Magic extraction with
+  parallel fingers merged into one instance with m and their mean junction areas: 331 instances. A
+  kit nfet with m=8 carries exactly eight times the current of one (ngspice, tt, 1 V drain, 0.8 V
+  gate), where one device of nf=8 carried 9 % more, so fingers are not merged into nf. The vcdl bench
+  at ss took 525 s of CPU alone against 669 s for the schematic in the last CI run.
+- vcdl bench, P8's buffered edge: the window after node 8 ended 2 ns later, and the drawn buffer takes
+  2.4 ns at ss (a run at band 8, 0.85 V, 250 MHz). A 3 ns window served the trials; it is not committed,
+  since the IP's configuration still runs the schematic line.
+- spacing bench, buffer delay: the node crossing was looked for half a period before the buffered edge,
+  which the drawn buffers exceed. It is looked for a whole period before.
+- model bench, lock deck: the fourth P8 edge still moved by 19.7 ps a period at tt against the 10 ps
+  that the deck accepts. Reading the seventh served the trials; it is not committed, for the same reason.
+- model bench, kit inverter: the detector and sampler decks drive P0 through a kit inv_8, which the
+  flat line no longer brings. The kit's library is included when the netlist lacks it, in the model
+  and noise decks and in the spacing bench.
+- noise script: its sources and sensitivities need the line's cells, which the flat line does not
+  have. It runs the schematic line, with each node's extracted capacitance lumped to ground, so the
+  random jitter figure stays an estimate, now of the drawn line's node loads.
+- Node MIM and band overlap: the table in doc/notes/layout-node-parasitics.md. A smaller MIM broke the
+  band overlap or the swing ratio at ss, or the spacing bench's lock at tt, so the MIM stays at 73 fF.
+- Start bands: with the 73 fF MIM on the extracted line, the model's search picks band 4 at tt, 6 at ss and 1
+  at ff (against 1, 4 and 0 on the schematic), read from the drawn line's parameters of
+  `signoff sim signoff/bridl.toml model`. In those bands the drawn spacing bench found no lock: at ss in band 6
+  the line lost its pulse at P8 at 1.04 and 1.06 V and P8 - P0 - T turned over at -118 ps, and at tt in band 4
+  it turned over at -9.6 ps near 0.86 V. The nodes do not settle within a half period, which is the
+  duty-cycle growth already on the pending list, and the heavier drawn nodes make it fatal there.
+- Supply: the supply bench at ss gave 33.1 ps of deterministic jitter on a trial line with a 14 fF MIM,
+  against 18.2 ps on the schematic, because less of the node's capacitance was referred to vdd.
+
+Outcome: no node MIM held every row on the extracted line, so the IP's configuration still simulates the
+schematic line and the drawn line is judged in its own configuration. The bench changes above stay, since
+they are needed by the drawn line and leave the schematic's runs as they were, apart from the spacing bench's
+buffer-delay window. The drawn line needs a delay cell whose nodes settle within a half period with the drawn
+wiring, which is the next attempt.
+
+## The schematic without wire loads
+
+Seen: the clean-clone CI of 1743268 failed. With the drawn leaves' wire loads gone, the schematic line's
+range_long at ff fell from 5.740 to 5.591 ns, and the model bench at ff found no lock at 200 MHz
+(cal_fail), so bandwidth_low, bandwidth_high and lock_time had no value there.
+
+Cause: each line node lost the 5 fF wire load it carried, and at ff the band 0 slow end sits close to
+what the controller's slow check needs at 200 MHz.
+
+Fix: the node MIM grew from 73 fF (5.9 um) to 79 fF (6.1 um) in the schematic and the layout. On that
+schematic, `signoff sim signoff/bridl.toml model --corner ff` gives 4.66 to 5.15 MHz and 3.62 us, and the
+vcdl bench gives 5.747 ns of range_long at ff and 11.10 % of band overlap at ss. The whole CI was not run
+again on this change.
