@@ -80,7 +80,7 @@ XPB pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29
 XCPC pcasc vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, pcasc follows vdd at 10 MHz
 
 * outputs
-XO_dac out_dac pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ as XM3
+XO_dac out_dac pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=2 nf=4 ad=1.885 as=2.8275 pd=14.16 ps=21.24 $ 13:16 of XM3, 8.1 uA, so the drawn line's top bands sit near 320 MHz at ss and still overlap
 XOC_dac i_dac pcasc out_dac out_dac sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ as XC3
 XO_rep out_rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ as XM3
 XOC_rep i_rep pcasc out_rep out_rep sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ as XC3

@@ -156,10 +156,10 @@ foreach vc 0.4 1.3
     let start = 0.2n + 2*period
     * Node 0 follows the source by the reference buffer and two cells, about a quarter of the line
     * delay, and the run ends half a period after node 8 but not before its buffer has switched
-    * (up to 1.7 ns at ss).
+    * (up to 2.4 ns at ss on the drawn line).
     let tail = period/2
-    if tail < 2n
-      let tail = 2n
+    if tail < 3n
+      let tail = 3n
     end
     let tstop = start + 0.2n + 1.25*bound + tail
     let tmax = period/200

@@ -204,15 +204,14 @@ figure is not met yet stands on the pending list (``signoff/pending``).
      - CPU times of every bench at every corner in the closing note of the issue; loop bench 823, 799
        and 964 s of CPU at tt, ss and ff in that CI run against its 35-minute limit.
    * - DL1
-     - The drawn line's nodes carry about 64 fF of wiring and contact capacitance against the schematic's 5 fF
-       estimate, 13.7 fF of it to the complementary node; the first layout gave 114 fF.
+     - The drawn line's nodes carry about 60 fF of wiring and contact capacitance against the schematic's 5 fF
+       estimate; the first layout gave 114 fF.
      - high
      - The pair, the loads, the cascode and the node MIM share one row and channel, the buffer's first pair
-       sits by the node's link, and short devices sit at their channel. No node MIM from 9.5 to 73 fF held
-       every row on the extracted line, so the IP's configuration still simulates the schematic line.
-     - Node capacitances from ``signoff extract signoff/vcdl.toml vcdl``; ``vcdl``, ``model`` and ``spacing``
-       runs on the extracted line for each MIM tried (doc/notes/layout-node-parasitics.md). Open: pending
-       ``extracted_loop``.
+       sits by the node's link, and short devices sit at their channel. The node MIM is cut to 20 fF, and the
+       coarse current to 13/16 so that the top bands at ss sit nearer 320 MHz and overlap.
+     - ``vcdl`` bench on the extracted line at every corner (band overlap and swing ratio); trials in
+       doc/notes/layout-node-parasitics.md.
    * - DL2
      - The drawn line must match its schematic and pass both DRC decks, and its buffers must reach their
        pins alike.
@@ -228,3 +227,19 @@ figure is not met yet stands on the pending list (``signoff/pending``).
      - None in the buffer yet. The vcdl and spacing benches' windows now allow for it.
      - A run of the drawn line at ss, band 8, 0.85 V, 250 MHz (doc/notes/layout-back-in-the-loop.md); pending
        ``outbuf_delay``.
+   * - DL4
+     - With the halves of each node on neighbouring channel tracks (13.6 fF) and vbp beside one half only, the
+       drawn line's delay followed the clock period at 0.8 to 1.4 ns/ns at 4 ns, and the model's lock deck
+       could not find the delay at the line's own period.
+     - high
+     - vdd's track between the bias rails and the node tracks, and the channel order in_n, out_n, tail,
+       out_p, in_p.
+     - The model bench's lock deck at every corner (period slope 0.30, 0.23 and 0.33 ns/ns at tt, ss and ff,
+       doc/notes/layout-node-coupling.md).
+   * - DL5
+     - Node 0 is driven by cell 0, whose input comes from the conditioning cell with the reference buffer's full
+       swing, so it swings about 12 % more than the other nodes, and the drawn P0 buffer, which takes about
+       2.1 ns at tt, then runs some 20 ps slower than the others. P1 to P7 read 10 to 24 ps early.
+     - medium
+     - None yet. A second conditioning cell would give cell 0 a node-like input.
+     - ``spacing`` bench without mismatch on the extracted line at every corner; pending ``p0_node_swing``.

@@ -48,8 +48,8 @@ DEVICES = {
     "load": ("sky130_fd_pr__pfet_01v8_lvt", "w 3 l 0.35 nf 2"),
     "casc": ("sky130_fd_pr__nfet_01v8", "w 6 l 0.5 nf 4"),
     "coarse": ("sky130_fd_pr__nfet_01v8", "w 8 l 1 nf 4"),
-    "fine": ("sky130_fd_pr__nfet_01v8", "w 4 l 1 nf 2"),
-    "node_cap": ("sky130_fd_pr__cap_mim_m3_1", "w 6.1 l 6.1"),
+    "fine": ("sky130_fd_pr__nfet_01v8", "w 5 l 1 nf 2"),
+    "node_cap": ("sky130_fd_pr__cap_mim_m3_1", "w 3 l 3"),
     "dummy_cap": ("sky130_fd_pr__cap_mim_m3_1", "w 5.7 l 5.7"),
     "bias_cap": ("sky130_fd_pr__cap_mim_m3_1", "w 10 l 10"),
     "buf_pair": ("sky130_fd_pr__nfet_01v8", "w 8 l 0.5 nf 1"),
@@ -799,7 +799,13 @@ def main():
     lay = Layout()
     devices = load_cells(lay)
 
-    lower_rails = ["vss", "vdd", "vbn_c", "vbn_f", "vcasc", "vbp"]
+    # vdd runs between the bias rails and the node tracks, so that vbp, which every load shares, couples
+    # to out_p and out_n alike and picks up no charge when the line switches
+    lower_rails = ["vss", "vbn_c", "vbn_f", "vcasc", "vbp", "vdd"]
+    # The tail track runs between the two halves of the node, and each input track on the far side of
+    # its own half. Side by side the halves coupled by 13.6 fF, and the line's delay then followed the
+    # clock period at 0.8 ns/ns.
+    node_tracks = ["in_n", "out_n", "tail", "out_p", "in_p"]
     upper_rails = ["vss", "vdd", "vdd_quiet", "bias"]
     power = {"vss": POWER, "vdd": POWER, "vdd_quiet": POWER}
     lower_ports = {net: ("left", "right") for net in lower_rails}
@@ -814,7 +820,7 @@ def main():
         "dummy": dummy_load(lay, devices, "vcdl_dummy_load"),
     }
     pitch = snap(max([lower.natural_width(lower_ports)] + [block.natural_width(upper_ports) for block in upper.values()]))
-    lower.build(lower_ports, power, lower_rails, width=pitch)
+    lower.build(lower_ports, power, lower_rails + node_tracks, width=pitch)
     upper_bottom = max(block.row_height(block.rows["bottom"]) for block in upper.values())
     upper["buffer"].build(dict(upper_ports, in_p=("right",), in_n=("right",)), power, upper_rails,
                           width=pitch, bottom_height=upper_bottom, top_ports={"out": ("right",)})

@@ -531,7 +531,9 @@ def command_line(args):
 
 
 LOCK_PERIOD_NS = 4.0
-LOCK_RATIO_GUESS = 0.85
+# The drawn line clocked at 4 ns runs at about 0.75 of its settled edge's delay. The lock deck must sit
+# close to that, since the step from its runs to the line's own period grows as 1 / (1 - slope).
+LOCK_RATIO_GUESS = 0.75
 
 
 def settled_laws(work):
@@ -571,14 +573,11 @@ def command_lock(args):
     levels, means, _ = measured_currents(args.work, plan)
     tables = bilinear_tables(levels, means, grid, MID_V)
     line_law, _, _, _ = settled_laws(args.work)
-    # the start band, unless its crossing of 4 ns lies near a rail, then the band whose crossing is
-    # nearest mid range
-    band = plan["band"]
-    vctrl = lock_point(tables["tail_ua"][band], grid, line_law)
-    if not 0.5 <= vctrl <= 1.2:
-        crossings_v = [lock_point(tables["tail_ua"][k], grid, line_law) for k in range(BANDS)]
-        band = min(range(BANDS), key=lambda k: abs(crossings_v[k] - MID_V))
-        vctrl = crossings_v[band]
+    # the band whose crossing of 4 ns lies nearest mid range, where the controller's search leaves the
+    # line; near the top of a low band the drawn line's delay alternated from one period to the next
+    crossings_v = [lock_point(tables["tail_ua"][k], grid, line_law) for k in range(BANDS)]
+    band = min(range(BANDS), key=lambda k: abs(crossings_v[k] - MID_V))
+    vctrl = crossings_v[band]
     current = float(np.interp(vctrl, grid, tables["tail_ua"][band]))
     values = {"VCTRL": f"{vctrl:.4f}"}
     for bit, value in enumerate(band_bits(band)):

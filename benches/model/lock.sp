@@ -3,8 +3,9 @@ Bridl characterisation: line delay clocked near its own delay, at 4.0 and 4.2 ns
 .include line_circuit.inc
 
 * reference through 100 Ohm with 100 ps edges
-* The first edges from the operating point start from settled levels and run slow, so the fourth P8
-* rise is read and checked against the one before.
+* The first edges from the operating point start from settled levels and run slow, and the drawn line
+* with its buffers still moved by 20 to 30 ps a period at the fourth P8 rise, so the seventh is read
+* and checked against the one before.
 Vsrc ref_src 0 pulse(0 {vdd} 0.2n 100p 100p 1.9n 4n)
 
 .options method=trap klu
@@ -25,7 +26,7 @@ foreach period 4.0n 4.2n
   let width = $period/2 - 100p
   alter @Vsrc[pulse] = [ 0 $&supply 0.2n 100p 100p $&width $period ]
   let tmax = $period/200
-  let tstop = 0.3n + 5*$period + 2.5n
+  let tstop = 0.3n + 8*$period + 2.5n
   tran $&tmax $&tstop 0 $&tmax
 
   * P8's last rise, then the P4, P0 and reference rises before it, each less than a period earlier,

@@ -79,7 +79,7 @@ simulate static.sp
 "$python" "$here/charac.py" params "$work" --corner "$SIGNOFF_CORNER" --temp "$SIGNOFF_TEMP" \
   --out "$params" \
   --comment "written by bash benches/model/run.sh $mode at corner $SIGNOFF_CORNER" \
-  --comment "block measurements on the schematic through the corner's signoff header and netlist" \
+  --comment "block measurements through the corner's signoff header and netlist" \
   || fail "writing $params"
 
 # The step comparison needs no noise tables, so only the model bench makes them.

@@ -1224,7 +1224,8 @@ def main(argv):
     ip, fields, nodesets = ip_operating_point(run, band, vctrl, gains)
     pre = line_prerun(run, ip, line)
     # Where the table's lock point misses this line, the lock point moves along the table's slope,
-    # then along the slope of the two runs.
+    # then along the slope of the two runs. The pre-run is clocked at a fixed period, where the delay
+    # moves by (1 - period slope) of the table's change, as in the model's loop gain.
     tried = []
     while abs(pre["delay"] - PERIOD) > LOCK_TOLERANCE * PERIOD:
         tried.append((vctrl, pre["delay"]))
@@ -1232,7 +1233,7 @@ def main(argv):
             raise BenchError("line delay %.3f ns at vctrl %.4f V after two corrections, more than %g %% off the "
                              "period" % (pre["delay"] * 1e9, vctrl, 100 * LOCK_TOLERANCE))
         if len(tried) == 1:
-            slope = table_slope(params, band, vctrl)
+            slope = table_slope(params, band, vctrl) * (1 - params["line_delay_period_slope"][0])
         else:
             slope = (tried[1][1] - tried[0][1]) / (tried[1][0] - tried[0][0])
         vctrl -= (pre["delay"] - PERIOD) / slope

@@ -15,7 +15,7 @@ Each deck is rendered into `$SIGNOFF_DIR/charac` by `charac.py plan` and run onc
 |---|---|---|
 | `pump_up_ua_bK`, `pump_dn_ua_bK`, tail current | `currents.sp` | One cell copy and two pumps (UP held, DN held) on a transient staircase: band 0 and band 15 over vctrl 0.40 to 1.30 V in 0.1 V steps and every band at 0.90 V, 60 ns a level, read over its last 6 ns. At each vctrl a current is taken as affine in the band's coarse current, which gives every band from those three rows, and the tables are read on the 0.05 V grid by linear interpolation. |
 | `loop_cap_pf` | `currents.sp` | A 20 mV ramp of vctrl over 20 ns at 0.90 V, current through the loop filter's meter. The wire load of vctrl is on the loop filter's side. The pump's output capacitance is not included. |
-| `line_delay_ns_bK`, `p0_delay_ns_bK`, `line_delay_period_slope` | `line.sp`, `lock.sp` | The first edge from the operating point (settled levels) at five tail currents spread evenly in log current over the whole table gives the settled law, log delay as a quadratic in log current. Each run stops on a breakpoint once P8 has risen. The law of the four outer points is checked against the middle one, which sits near the lock currents. Two runs at 4.0 and 4.2 ns, at the vctrl where the law expects about 4 ns, give the delay's slope against the period and the ratio that turns the settled law into the delay of a line clocked at its own delay. They run in the start band, or in the band that reaches 4 ns nearest mid range when the start band reaches it only near a rail. The table is that ratio times the law at each band and vctrl, and the slope is the period slope. |
+| `line_delay_ns_bK`, `p0_delay_ns_bK`, `line_delay_period_slope` | `line.sp`, `lock.sp` | The first edge from the operating point (settled levels) at five tail currents spread evenly in log current over the whole table gives the settled law, log delay as a quadratic in log current. Each run stops on a breakpoint once P8 has risen. The law of the four outer points is checked against the middle one, which sits near the lock currents. Two runs at 4.0 and 4.2 ns, at the vctrl where the law expects about 4 ns, give the delay's slope against the period and the ratio that turns the settled law into the delay of a line clocked at its own delay. They run in the band that reaches 4 ns nearest mid range. The table is that ratio times the law at each band and vctrl, and the slope is the period slope. |
 | `v2i_tau_ns` | `static.sp` | A 20 mV step of vctrl at the lock point of `lock.sp`, in its band, with the line still. The delay is taken as Vsw/I from the tail current and the low level of node 4. Its response is not first order (the replica rings), so the time constant is the response's mean delay, the area between it and its final value, which sets the phase lag a slow loop sees. |
 | `bias_settle_ns` | `static.sp` | Enable rising with vctrl held at 0.85 V, to the last time the line current is 1 % off its final value. |
 | `preset_*_v`, `preset_tau_ns` | `loopfilter.sp` | vctrl on its own capacitor with an idle pump, presets mid, slow, fast and mid again for 300 ns each. The level is the last tenth of each hold, and the time constant the time to cover 1 - 1/e of the step, the worst of the three. |

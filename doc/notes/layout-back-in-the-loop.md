@@ -34,11 +34,23 @@ the project's extraction (build/layout/vcdl.spice, written by layout/vcdl.py).
 - Supply: the supply bench at ss gave 33.1 ps of deterministic jitter on a trial line with a 14 fF MIM,
   against 18.2 ps on the schematic, because less of the node's capacitance was referred to vdd.
 
-Outcome: no node MIM held every row on the extracted line, so the IP's configuration still simulates the
-schematic line and the drawn line is judged in its own configuration. The bench changes above stay, since
-they are needed by the drawn line and leave the schematic's runs as they were, apart from the spacing bench's
-buffer-delay window. The drawn line needs a delay cell whose nodes settle within a half period with the drawn
-wiring, which is the next attempt.
+Outcome of the first attempt: no node MIM held every row on the extracted line, and the IP's configuration kept
+the schematic line.
+
+Second attempt: with a 20 fF MIM, the DAC current at 13/16 (doc/notes/layout-node-parasitics.md) and the node
+tracks apart (doc/notes/layout-node-coupling.md), the vcdl and model benches held on the extracted line at every
+corner, and signoff/bridl.toml now lists the drawn line as its cell with the layout key. What changed in the
+benches for it:
+
+- vcdl bench: the run ends at least 3 ns after node 8, so the drawn buffer's edge falls inside it.
+- model bench, lock deck: the seventh P8 rise is read. The lock point is taken in the band whose 4 ns point lies
+  nearest mid range, where the settled law times 0.75 (was 0.85) gives 4 ns, since the drawn line clocked at
+  4 ns runs at about 0.75 of its settled delay. With 0.85 the deck sat 8 to 12 % fast, and the step to the
+  line's own period grew with the period slope.
+- noise script: the pre-run is clocked at a fixed 4 ns, so its first correction moves vctrl along the table's
+  slope times (1 - period slope), as the model's loop gain does. Along the table's slope alone it took two
+  corrections at ff.
+- start bands 2, 5 and 0 at tt, ss and ff, from the model's search on the new parameter files.
 
 ## The schematic without wire loads
 

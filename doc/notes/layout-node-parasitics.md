@@ -40,7 +40,22 @@ Cause: below about 40 fF the extracted line's top bands crowd together at ss. Th
 node to its complement, its neighbours and its tail, and that charge does not scale with the tail
 current, so the fast ends of the top bands gain less than the slow ends lose.
 
-Fix: none yet. The MIM stays at 73 fF, where the bands overlap by 13.2 % and node 8 keeps 97.1 % of node 1's
-swing at ss, but the line is then about a fifth slower than the schematic and needs higher bands, in which
-its nodes no longer settle within a half period (doc/notes/layout-back-in-the-loop.md). The IP's
-configuration still simulates the schematic line until a delay cell settles with the drawn wiring.
+Second attempt: the band overlap is lowest at the top bands of ss, and those bands run faster than
+320 MHz, where the vcdl bench clocks them at 3.125 ns and not at their own delay. The line had more speed at the
+top than the specification asks (2.25 ns at ss against 3.125 ns), so the coarse current came down instead of the
+node growing. The vcdl bench at ss on the extracted line (node MIM 20 fF, fine tail device 10 um, all four rows
+on the layout before the channel order of doc/notes/layout-node-coupling.md):
+
+| coarse current | band_overlap at ss | swing_ratio at ss | range_short at ss | range_long at ss |
+|---|---|---|---|---|
+| as before (i_dac 10 uA) | 9.64 % | 95.35 % | 2.249 ns | 9.93 ns |
+| cell's coarse device 28 um instead of 32 (replica not following) | 9.49 % | 91.35 % | 2.265 ns | 9.51 ns |
+| i_dac 8.75 uA (14:16 in the bias block) | 10.21 % | 95.49 % | 2.338 ns | 10.91 ns |
+| i_dac 8.1 uA (13:16) | 12.87 % | 95.56 % | 2.378 ns | 11.47 ns |
+
+Fix: the node MIM is 20 fF, the fine tail device 10 um (1.25 times the loop filter's fine diode), and the bias
+block's DAC output 13:16 of its mirror, 8.1 uA. The model bench then found that the drawn line's delay followed
+the clock period, which the channel order mended (doc/notes/layout-node-coupling.md). On that layout the vcdl
+bench gives 13.08, 14.59 and 13.54 % of band overlap and 96.92, 95.95 and 97.56 % of swing ratio at tt, ss and ff
+(`signoff sim signoff/bridl.toml vcdl` at each corner, one run each), and the IP's configuration now simulates
+the extracted line.
