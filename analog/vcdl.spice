@@ -1,4 +1,4 @@
-* Bridl delay line: conditioning cell, cells 0 to 8, dummy and the nine output buffers
+* Bridl delay line: two conditioning cells, cells 0 to 8, dummy and the nine output buffers
 
 * The leaves are included here, so every deck that includes the line has them, and so the drawn
 * line's netlist check finds them. ngspice keeps the first definition of a subcircuit, and sign-off
@@ -10,11 +10,14 @@
 .subckt vcdl ref_p ref_n vbp vbn_c vbn_f vcasc p0 p1 p2 p3 p4 p5 p6 p7 p8 vdd_quiet vdd vss
 
 * cells
-* The conditioning cell turns the CMOS edge of the splitter into a line edge, so P0 is driven like P8.
+* The conditioning cells turn the CMOS edge of the splitter into a line edge. After one cell the node still
+* swung 12 % more than the others and the drawn P0 buffer ran 20 ps late, so a second one, with a spare buffer
+* on its node, gives cell 0 a line node's input and buffer 0 a switching neighbour.
 * The dummy gives node 8 the same next-cell load as the other nodes. Its own outputs carry a MIM in
 * place of the next cell and buffer of a regular node, so that its input loads node 8 alike.
 xcond ref_p ref_n ncp ncn vbp vbn_c vbn_f vcasc vdd vss delay_cell
-xcell0 ncp ncn n0p n0n vbp vbn_c vbn_f vcasc vdd vss delay_cell
+xcond2 ncp ncn nbp nbn vbp vbn_c vbn_f vcasc vdd vss delay_cell
+xcell0 nbp nbn n0p n0n vbp vbn_c vbn_f vcasc vdd vss delay_cell
 xcell1 n0p n0n n1p n1n vbp vbn_c vbn_f vcasc vdd vss delay_cell
 xcell2 n1p n1n n2p n2n vbp vbn_c vbn_f vcasc vdd vss delay_cell
 xcell3 n2p n2n n3p n3n vbp vbn_c vbn_f vcasc vdd vss delay_cell
@@ -31,6 +34,7 @@ XCDN ndn vdd sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ as XCDP
 
 * output buffers and their shared tail bias
 xbufbias vcasc buf_bias vdd vss outbuf_bias
+xspare nbp nbn pspare buf_bias vdd_quiet vdd vss outbuf
 xbuf0 n0p n0n p0 buf_bias vdd_quiet vdd vss outbuf
 xbuf1 n1p n1n p1 buf_bias vdd_quiet vdd vss outbuf
 xbuf2 n2p n2n p2 buf_bias vdd_quiet vdd vss outbuf

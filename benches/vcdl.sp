@@ -154,14 +154,14 @@ foreach vc 0.4 1.3
     * operating point run up to 17 % and 9 % slow, and at a period near the delay the first pulse
     * can be swallowed in the line, so counting edges at P8 would pair the wrong ones.
     let start = 0.2n + 2*period
-    * Node 0 follows the source by the reference buffer and two cells, about a quarter of the line
+    * Node 0 follows the source by the reference buffer and three cells, about three eighths of the line
     * delay, and the run ends half a period after node 8 but not before its buffer has switched
-    * (up to 2.4 ns at ss on the drawn line).
+    * (up to 2.6 ns at ss on the drawn line).
     let tail = period/2
     if tail < 3n
       let tail = 3n
     end
-    let tstop = start + 0.2n + 1.25*bound + tail
+    let tstop = start + 0.2n + 1.4*bound + tail
     let tmax = period/200
     tran $&tmax $&tstop 0 $&tmax
 

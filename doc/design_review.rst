@@ -237,9 +237,12 @@ figure is not met yet stands on the pending list (``signoff/pending``).
      - The model bench's lock deck at every corner (period slope 0.30, 0.23 and 0.33 ns/ns at tt, ss and ff,
        doc/notes/layout-node-coupling.md).
    * - DL5
-     - Node 0 is driven by cell 0, whose input comes from the conditioning cell with the reference buffer's full
-       swing, so it swings about 12 % more than the other nodes, and the drawn P0 buffer, which takes about
-       2.1 ns at tt, then runs some 20 ps slower than the others. P1 to P7 read 10 to 24 ps early.
+     - Node 0 was driven by cell 0, whose input came from the conditioning cell with the reference buffer's full
+       swing, so it swung about 12 % more than the other nodes, and the drawn P0 buffer, which takes about
+       2.1 ns at tt, ran 24 ps behind buffer 8. P1 to P7 read 10 to 26 ps early.
      - medium
-     - None yet. A second conditioning cell would give cell 0 a node-like input.
-     - ``spacing`` bench without mismatch on the extracted line at every corner; pending ``p0_node_swing``.
+     - A second conditioning cell, with a spare buffer on its node, so that cell 0 gets a line node's input and
+       buffer 0 a switching neighbour. Buffer 0's lag fell to 17, 7 and 7 ps at tt, ss and ff. P1 to P5 still
+       read 15 to 21 ps early, since the node swing falls along the whole line.
+     - ``spacing`` bench without mismatch on the extracted line at every corner (21.3, 20.3 and 18.8 ps);
+       pending ``line_swing_gradient``.

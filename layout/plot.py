@@ -35,7 +35,7 @@ def main(gds, png):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("Bridl delay line: conditioning cell, cells 0 to 8 and dummy below, buffers above")
+    axes.set_title("Bridl delay line: two conditioning cells, cells 0 to 8 and dummy below, spare buffer and buffers above")
     figure.tight_layout()
     figure.savefig(png, dpi=90)
 

@@ -829,7 +829,9 @@ def main():
                          width=pitch, bottom_height=upper_bottom)
 
     top = lay.ly.create_cell("vcdl")
-    columns = ["bias"] + ["buffer"] * 9 + ["dummy"]
+    # the spare buffer sits on the second conditioning cell's node, so buffer 0 has a switching neighbour
+    columns = ["bias", "spare"] + ["buffer"] * 9 + ["dummy"]
+    upper["spare"] = upper["buffer"]
     lift = lower.height + TIER_GAP
     for index, kind in enumerate(columns):
         x = index * pitch
@@ -849,14 +851,14 @@ def main():
                         x + pitch + jog + STUB // 2, max(y_out, y_in) + 165)
 
         # the node's own name on its track, for the extraction and for probes
-        node = {0: "nc"}.get(index, "nd" if index == len(columns) - 1 else f"n{index - 1}")
+        node = {0: "nc", 1: "nb"}.get(index, "nd" if index == len(columns) - 1 else f"n{index - 2}")
         for net, side in (("out_p", "p"), ("out_n", "n")):
             y_out = lower.track_y[net][0]
             top.shapes(lay.layer["m2.label"]).insert(db.Text(node + side, db.Trans(x + pitch - 400, y_out)))
 
         # node up to its buffer or to the dummy load, on metal4 over the stage
         links = []
-        if kind in ("buffer", "dummy"):
+        if kind in ("buffer", "spare", "dummy"):
             links = [("out_p", "in_p", link_p), ("out_n", "in_n", link_n)]
         if kind == "bias":
             links = [("vcasc", "vcasc", link_p)]
@@ -876,7 +878,7 @@ def main():
             lay.via2(top, link_p, y_out)
             lay.via3(top, link_p, y_out)
             lay.box(top, "m4", link_p - 165, y_out - 165, link_p + 165, y_top)
-            label(lay, top, "m4", link_p - 165, y_top - 500, link_p + 165, y_top, f"p{index - 1}")
+            label(lay, top, "m4", link_p - 165, y_top - 500, link_p + 165, y_top, f"p{index - 2}")
 
     # supplies of the two tiers joined at the line's left end
     width = pitch * len(columns)

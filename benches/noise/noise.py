@@ -350,7 +350,7 @@ class LineMap:
         return "@m.xline.%s.%s.m%s[id]" % (self.cell0.name, inst.name, inst.ref)
 
 
-LINE_NODES = ["nc", "nd"] + ["n%d" % k for k in range(9)]
+LINE_NODES = ["nc", "nb", "nd"] + ["n%d" % k for k in range(9)]
 
 
 def drawn_node_loads(netlist):
@@ -677,6 +677,7 @@ QUIET_STEP = 10e-3
 SHARED_DC_STEP = 1e-6
 BLOCK_PHASES = (-2.0, -0.8, 0.0, 0.6)
 SLOW_DC_STEP = 5e-3
+SLOW_SWING_MAX = 0.1
 KICK_SWING = 0.01
 
 
@@ -860,13 +861,16 @@ def block_kicks(run, spec, ip, measured):
     for node in measured["nodes"]:
         key = (node,)
         freq, gain = measured["impedance"].get(key, (None, None))
-        if gain is not None:
+        window, swing = node_window(clean, node, out_edge)
+        # A node whose impedance at the DC trip point rolls off early is taken quasi-statically, unless it
+        # switches in the clean run. The reference buffer's inner inverter sits near its own trip point in
+        # the DC solution, and a DC step then barely moves the switching node.
+        if gain is not None and swing < SLOW_SWING_MAX:
             below = gain < gain[0] / np.sqrt(2)
             corner = freq[np.argmax(below)] if np.any(below) else freq[-1]
             if corner < F_REF / 4:
                 slow.append((node, gain[0]))
                 continue
-        window, swing = node_window(clean, node, out_edge)
         if window is None:
             centre, width = out_edge - PERIOD / 16, PERIOD / 16
         else:

@@ -353,7 +353,7 @@ class DrawnLine(unittest.TestCase):
         self.assertIn("cwire_n4p xline.n4p 0 43f", loads)
         self.assertIn("cwire_n4n xline.n4n 0 3.5f", loads)
         self.assertIn("cwire_ncp xline.ncp 0 1f", loads)
-        self.assertEqual(len(loads), 22)
+        self.assertEqual(len(loads), 24)
 
     def test_schematic_line_gets_none(self):
         text = ".subckt vcdl a b vss\nxcell0 a b n0p n0n vbp vbn_c vbn_f vcasc vdd vss delay_cell\n.ends vcdl\n"

@@ -166,33 +166,34 @@ end of the rows, and the fault reruns the model bench at every corner after them
 The delay line and its nine output buffers are drawn by `layout/vcdl.py` (`make layout`). Magic's sky130
 procedures draw each kit device once, with its own guard ring, and the script places them in two rows a
 block and wires them by coordinates: metal3 stubs drop from every terminal to metal2 tracks in a channel
-beside each row, and metal4 connectors join the nets that both channels carry. The conditioning cell, cells
-0 to 8 and the dummy sit in one row of equal columns, so each node leaves its stage on the same tracks, jogs
-into the next column in the same place and climbs to its buffer on the same metal4 link. The buffers form
-the row above, with the buffer bias over the conditioning cell and the dummy's load over the dummy. The
+beside each row, and metal4 connectors join the nets that both channels carry. The two conditioning cells,
+cells 0 to 8 and the dummy sit in one row of equal columns, so each node leaves its stage on the same tracks,
+jogs into the next column in the same place and climbs to its buffer on the same metal4 link. The buffers form
+the row above, with the buffer bias over the first conditioning cell, a spare buffer over the second and the
+dummy's load over the dummy. The
 input pairs are four units of four fingers in ABBA order, the loads and the buffers' pairs the same. The GDS
 and the project's extraction go to `build/layout/` and are never committed; `doc/plots/layout_vcdl.png` is
 drawn from the GDS by `layout/plot.py`.
 
-The drawn block is 742.28 by 116.30 um, 86,327 um2 (the figure `vcdl.area_um2` of `signoff/vcdl.toml`). The
-whole macro is about 0.22 mm2 by estimate: `python3 layout/area.py 86327` takes every other block's
-transistor footprints at the 9.8 times that the drawn line needed for its routing, and its MIM capacitors,
+The drawn block is 809.76 by 116.30 um, 94,175 um2 (the figure `vcdl.area_um2` of `signoff/vcdl.toml`). The
+whole macro is about 0.23 mm2 by estimate: `python3 layout/area.py 94175` takes every other block's
+transistor footprints at the 9.7 times that the drawn line needed for its routing, and its MIM capacitors,
 resistors and bipolars at 1.3 times their own.
 
 | block | transistors (um2) | passives (um2) | drawn or estimated (um2) |
 |---|---|---|---|
-| vcdl, drawn | 8131 | 5045 | 86327 |
-| bias | 1441 | 8202 | 24797 |
-| vreg | 555 | 18316 | 29259 |
-| refbuf | 245 | 0 | 2400 |
-| coarse_dac | 700 | 260 | 7203 |
-| replica | 423 | 512 | 4812 |
-| pfd | 699 | 52 | 6930 |
-| cp | 3096 | 1433 | 32231 |
-| loopfilter | 2130 | 2501 | 24145 |
-| sampler | 168 | 0 | 1645 |
-| div4 | 186 | 0 | 1821 |
-| macro, estimate | | | 221570 |
+| vcdl, drawn | 9041 | 4713 | 94175 |
+| bias | 1432 | 8202 | 24607 |
+| vreg | 555 | 18316 | 29220 |
+| refbuf | 245 | 0 | 2382 |
+| coarse_dac | 700 | 260 | 7152 |
+| replica | 423 | 512 | 4782 |
+| pfd | 699 | 52 | 6880 |
+| cp | 3096 | 1433 | 32009 |
+| loopfilter | 2130 | 2501 | 23992 |
+| sampler | 168 | 0 | 1633 |
+| div4 | 186 | 0 | 1807 |
+| macro, estimate | | | 228639 |
 
 `signoff/vcdl.toml` judges the drawn line alone: DRC with no error in the kit's KLayout deck and in Magic's
 full rules, LVS, extraction, and the row `drawn_spacing_error` with the spacing bench on the extracted line at
@@ -202,18 +203,17 @@ capacitance-only extraction, with the parallel fingers of each device merged int
 the fingers' mean junction areas. It runs in a third of the time of the sign-off's, which keeps one instance a
 finger (doc/notes/layout-back-in-the-loop.md).
 
-The IP's configuration, `signoff/bridl.toml`, still simulates the schematic line, so every figure in the
-Results above is a schematic figure. The clean-clone CI of 1743268, with the drawn leaves' wire loads gone,
-left range_long at ff at 5.591 ns and the model could not lock at 200 MHz there, so the node MIM grew from
-73 to 79 fF (6.1 um square); on that schematic the model bench at ff gives 4.66 to 5.15 MHz and 3.62 us, and
-the vcdl bench at ss 2.320 to 9.923 ns, 11.10 % overlap and 97.68 % swing (`signoff sim signoff/bridl.toml
-model --corner ff` and `vcdl --corner ss`). The drawn nodes carry about 64 fF of wiring and contact capacitance
-each, against the schematic's 5 fF estimate, and no node MIM tried on the extracted line held every row. With
-the schematic's 73 fF the bands overlap by 13.2 % and node 8 keeps 97.1 % of node 1's swing at ss, but the line
-needs band 4 at tt and band 6 at ss to reach 4 ns, and there the spacing bench's line loses its pulse at P8 at
-ss and turns over 10 ps short of the period at tt. With 9.5 to 34 fF the bands overlap by only 9.1 to 10.6 % at
-ss. The runs are listed in doc/notes/layout-node-parasitics.md, and the part stands open in
-`signoff/pending` (`extracted_loop`). The drawn leaves have lost their estimated wire loads, as LVS requires.
+The IP's configuration, `signoff/bridl.toml`, lists the drawn line as its cell with the same layout key, so
+every bench there simulates the extracted line. The drawn nodes carry about 60 fF of wiring and contact
+capacitance each, against the schematic's 5 fF estimate, so the node MIM came down from 79 to 20 fF (3 um
+square). The top bands at ss then overlapped by only 9.6 %, and since they ran faster than the specification
+asks, the coarse current came down to 13/16 (the bias block's DAC output, 8.1 uA) and the fine tail device
+grew to 10 um (doc/notes/layout-node-parasitics.md). The first layout ran the two halves of each node on
+neighbouring tracks, and the line's delay then followed the clock period at up to 1.4 ns/ns, so the halves now
+run on either side of the tail track (doc/notes/layout-node-coupling.md). After one conditioning cell node 0
+still swung 12 % more than the others and the drawn P0 buffer ran about 20 ps late, so a second conditioning
+cell with a spare buffer on its node now sits ahead of cell 0. The drawn leaves have lost their estimated wire
+loads, as LVS requires.
 
 ## Building and testing
 
