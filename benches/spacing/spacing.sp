@@ -120,9 +120,11 @@ set num_threads=1
 * within 50 ps of the settled error.
 let wave_final = final_wave
 let wave = first_wave
+* A run ends 4.5 ns after its wavefront's reference edge, because the reference buffer, the two
+* conditioning cells, cell 0 and the drawn buffer put P0 about a period behind that edge.
 let half = supply/2
 let step = per/200
-let tstop = lead + wave*per + 3.5n
+let tstop = lead + wave*per + 4.5n
 let runs_max = 12
 let vlow = 0.45
 let vhigh = 1.25
@@ -272,7 +274,7 @@ while runs < runs_max and done = 0
     if done = 0 and wave < 9
       let later = 1
       let wave = wave + 1
-      let tstop = lead + wave*per + 3.5n
+      let tstop = lead + wave*per + 4.5n
     end
   end
 
@@ -319,7 +321,7 @@ while runs < runs_max and done = 0
   * Later runs stop just after the P0 rise that follows the wavefront.
   if short = 1
     let wave = wave_final
-    let tstop = lead + wave*per + 3.5n
+    let tstop = lead + wave*per + 4.5n
   end
   if short = 0 and t0 > 0 and done = 0 and later = 0
     let tstop = t0 + per + 0.6n
@@ -370,7 +372,7 @@ while runs < runs_max and done = 0
     let have_above = 0
     let turned = 0
     let peak_run = 0
-    let tstop = lead + wave*per + 3.5n
+    let tstop = lead + wave*per + 4.5n
   end
 
   * top of the turned curve

@@ -81,7 +81,7 @@ Design targets kept as the project's own rows:
 | supply_time_step, P0 period spread at the supply bench's step | at most 1 ps | 0.14 | 0.19 | 0.23 | `supply` bench, schematic |
 
 The controller runs in the transistor loop through ngspice's d_cosim (Icarus), loads the corner's start band
-(`benches/start_bands.txt`: band 1 at tt, 4 at ss, 0 at ff, the bands the model's search picks at 250 MHz)
+(`benches/start_bands.txt`: band 2 at tt, 5 at ss, 0 at ff, the bands the model's search picks at 250 MHz)
 through its band override register, and releases the pump itself. The loop bench's window opens 56 reference
 cycles after the release, so at tt and ff part of the static error is the end of the settling tail. At ff the
 fast preset of band 0 leaves P8 875 ps early, more than the 200 to 600 ps aimed at, because 250 MHz sits near
