@@ -9,7 +9,8 @@ on transistors added RL1 to RL7 at the end of the table.
 
 The last column names the bench or run that covers the finding, with its figure. The figures are from the
 clean-clone CI run of commit 4769267 on the schematic, or from the runs that the README's results table names. A finding whose
-figure is not met yet stands on the pending list (``signoff/pending``).
+figure is not met yet stands on the pending list (``signoff/pending``). The rows DL1 to DL5 cite runs on the extracted
+line, most of them the clean-clone CI run of commit 484bf63.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +211,8 @@ figure is not met yet stands on the pending list (``signoff/pending``).
      - The pair, the loads, the cascode and the node MIM share one row and channel, the buffer's first pair
        sits by the node's link, and short devices sit at their channel. The node MIM is cut to 20 fF, and the
        coarse current to 13/16 so that the top bands at ss sit nearer 320 MHz and overlap.
-     - ``vcdl`` bench on the extracted line at every corner (band overlap and swing ratio); trials in
+     - ``vcdl`` bench on the extracted line at every corner: band overlap 13.11, 15.01 and 13.41 % and swing
+       ratio 99.50, 99.57 and 99.76 % at tt, ss and ff (clean-clone CI run of 484bf63); trials in
        doc/notes/layout-node-parasitics.md.
    * - DL2
      - The drawn line must match its schematic and pass both DRC decks, and its buffers must reach their
@@ -244,5 +246,5 @@ figure is not met yet stands on the pending list (``signoff/pending``).
      - A second conditioning cell, with a spare buffer on its node, so that cell 0 gets a line node's input and
        buffer 0 a switching neighbour. Buffer 0's lag fell to 17, 7 and 7 ps at tt, ss and ff. P1 to P5 still
        read 15 to 21 ps early, since the node swing falls along the whole line.
-     - ``spacing`` bench without mismatch on the extracted line at every corner (21.3, 20.3 and 18.8 ps);
-       pending ``line_swing_gradient``.
+     - ``spacing`` bench without mismatch on the extracted line at every corner (21.31, 20.17 and 18.82 ps in the
+       clean-clone CI run of 484bf63); pending ``line_swing_gradient``.

@@ -39,33 +39,35 @@ ref_in -->| refbuf |--------->| cond -> cell0 -> cell1 -> ... -> cell8 -> dummy 
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 4769267 on 2026-12-21 (`.ci/run`, which ends in
-`signoff run signoff/bridl.toml`), on the transistor schematic (kit devices with junction areas and the
-estimated wire loads it then carried), unless the run column says otherwise. The line has since been drawn
-(see below); its drawn leaves no longer carry wire loads, and its node MIM grew by the 5 fF they held. Bandwidth, lock time and random jitter come from the loop model,
-whose parameters the model bench measures on the same schematic at each corner. Random jitter is an
-estimate: device noise from .noise at the cycle's bias points, shaped by each node's impulse sensitivity and
-by the loop.
+Every figure below is from the clean-clone CI run of commit 484bf63 on 2026-12-21 (`.ci/run`, which ends in
+`signoff run` on `signoff/bridl.toml` and `signoff/vcdl.toml`), unless the run column says otherwise. The delay
+line and its nine output buffers are simulated as extracted from their layout (capacitance only,
+`build/layout/vcdl.spice`), and every other block as its transistor schematic with estimated wire loads.
+Signoff's own tables call these runs "on the schematic", because the other blocks are not drawn yet.
+Bandwidth, lock time and random jitter come from the loop model, whose parameters the model bench measures on
+the same netlist at each corner. Random jitter is an estimate: device noise from .noise at the cycle's bias
+points, shaped by each node's impulse sensitivity and by the loop.
 
-Rows of the specification (limits as locked in `signoff/bridl.limits.toml`):
+Rows of the specification (limits as locked in `signoff/bridl.limits.toml` and `signoff/vcdl.limits.toml`):
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_short, shortest line delay | at most 3.125 ns | 1.802 | 2.309 | 1.409 | `vcdl` bench, schematic |
-| range_long, longest line delay | at least 5.0 ns | 7.430 | 9.850 | 5.740 | `vcdl` bench, schematic |
-| band_overlap, least overlap of neighbouring bands | at least 10 % | 11.68 | 11.10 | 12.48 | `vcdl` bench, schematic |
-| static_phase_error | at most 40 ps | 6.82 | 0.28 | 10.27 | `loop` bench with the controller, schematic |
-| lock_tt and lock_all, locked at 250 MHz | 1 | 1 | 1 | 1 | `loop` bench with the controller, schematic |
-| lock_pull_in, P8 early at the pump release | at least 200 ps | 460 | 268 | 875 | `loop` bench with the controller, schematic |
-| power in lock at 250 MHz | at most 10 mW | 7.05 | | | `loop` bench, tt, schematic |
-| spacing_error_nominal | at most 30 ps | 5.09 | 11.8 | 19.7 | `spacing` bench, no mismatch, schematic |
-| spacing_error, 20 mismatch samples | at most 30 ps | missed: 17 samples 22.0 to 87.2 (median 42.2), 3 with no lock point | | | `spacing` bench, tt, seeds 1 to 20, schematic |
-| deterministic_jitter, 20 mV of 10 MHz | at most 8 ps | missed: 13.5 | missed: 18.2 | missed: 12.2 | `supply` bench, schematic |
-| bandwidth_low and bandwidth_high | 1.5 to 7.5 MHz | 3.78 to 3.94 | 3.55 to 3.78 | 4.62 to 5.10 | `model` bench, model |
-| random_jitter, estimate | at most 6 ps | missed: 12.6 | missed: 9.2 | missed: 11.8 | `model` bench, estimate |
-| lock_time, cold start with the band search | at most 5 us | 3.60 | 3.54 | 3.62 | `model` bench, model |
-| model_step_time | at most 20 % | missed: 35.9 | 2.79 | missed: 131 | `compare` bench, schematic and model |
-| model_step_wave | at most 20 % | 9.39 | 5.03 | missed: 20.23 | `compare` bench, schematic and model |
+| range_short, shortest line delay | at most 3.125 ns | 1.976 | 2.479 | 1.604 | `vcdl` bench |
+| range_long, longest line delay | at least 5.0 ns | 8.948 | 11.79 | 6.948 | `vcdl` bench |
+| band_overlap, least overlap of neighbouring bands | at least 10 % | 13.11 | 15.01 | 13.41 | `vcdl` bench |
+| static_phase_error | at most 40 ps | 2.336 | 2.075 | 2.853 | `loop` bench with the controller |
+| lock_tt and lock_all, locked at 250 MHz | 1 | 1 | 1 | 1 | `loop` bench with the controller |
+| lock_pull_in, P8 early at the pump release | at least 200 ps | 457.4 | 227.2 | 660.1 | `loop` bench with the controller |
+| power in lock at 250 MHz | at most 10 mW | 7.703 | | | `loop` bench, tt |
+| spacing_error_nominal | at most 30 ps | 21.31 | 20.17 | 18.82 | `spacing` bench, no mismatch |
+| drawn_spacing_error | at most 30 ps | 21.31 | 20.17 | 18.82 | `spacing` bench in `signoff/vcdl.toml` |
+| spacing_error, 20 mismatch samples | at most 30 ps | missed: 15 samples 47.4 to 135.2 (median 66.6), 5 with no value | | | `spacing` bench, tt, seeds 1 to 20 |
+| deterministic_jitter, 20 mV of 10 MHz | at most 8 ps | missed: 25.38 | missed: 33.83 | missed: 21.82 | `supply` bench |
+| bandwidth_low and bandwidth_high | 1.5 to 7.5 MHz | 4.743 to 5.429 | 4.892 to 5.624 | 4.785 to 5.652 | `model` bench, model |
+| random_jitter, estimate | at most 6 ps | missed: 14.73 | missed: 9.734 | missed: 18.11 | `model` bench, estimate |
+| lock_time, cold start with the band search | at most 5 us | 3.601 | 3.541 | 3.621 | `model` bench, model |
+| model_step_time | at most 20 % | 1.847 | missed: 35.90 | 12.88 | `compare` bench, transistors and model |
+| model_step_wave | at most 20 % | 9.252 | missed: 25.00 | 14.24 | `compare` bench, transistors and model |
 | logic_bench and logic_cases | 0 failures, at least 5 cases | 0 of 40 | | | `logic` bench (`bash model/logic.sh`), model |
 | reset_unknowns | 0 | 0 | | | `reset` test in Icarus |
 | flow_setup_slack, flow_hold_slack, flow_violations | | not built | | | |
@@ -74,42 +76,77 @@ Design targets kept as the project's own rows:
 
 | row | target | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_long_target, slow end | at least 5.35 ns | 7.430 | 9.850 | 5.740 | `vcdl` bench, schematic |
-| swing_ratio, node 8 over node 1 | at least 95 % | 98.09 | 97.57 | 98.66 | `vcdl` bench, schematic |
-| pfd_overlap, coincident inputs | at most 350 ps | 216.9 | 251.3 | 187.4 | `pfd` bench, schematic |
-| cp_mismatch over Vctrl 0.4 to 1.3 V | at most 1.5 % | 0.014 | 0.012 | 0.019 | `cp` bench, schematic |
-| supply_time_step, P0 period spread at the supply bench's step | at most 1 ps | 0.14 | 0.19 | 0.23 | `supply` bench, schematic |
+| range_long_target, slow end | at least 5.35 ns | 8.948 | 11.79 | 6.948 | `vcdl` bench |
+| swing_ratio, node 8 over node 1 | at least 95 % | 99.50 | 99.56 | 99.76 | `vcdl` bench |
+| pfd_overlap, coincident inputs | at most 350 ps | 216.9 | 251.3 | 187.4 | `pfd` bench |
+| cp_mismatch over Vctrl 0.4 to 1.3 V | at most 1.5 % | 0.0117 | 0.0113 | 0.0174 | `cp` bench |
+| supply_time_step, P0 period spread at the supply bench's step | at most 1 ps | 0.53 | 0.92 | missed: 1.22 | `supply` bench |
+
+### Before and after extraction
+
+The same rows on the schematic line, from the clean-clone CI run of commit 4769267 (node MIM 73 fF, estimated
+wire loads, 10 uA of DAC reference, one conditioning cell), beside the extracted line above. The layout needed
+the changes that the section on the drawn line describes, so the two columns are not the same circuit: each is
+the line as it stood when it was judged.
+
+| row | schematic, tt / ss / ff | extracted, tt / ss / ff |
+|---|---|---|
+| range_short (ns) | 1.802 / 2.309 / 1.409 | 1.976 / 2.479 / 1.604 |
+| range_long (ns) | 7.430 / 9.850 / 5.740 | 8.948 / 11.79 / 6.948 |
+| band_overlap (%) | 11.68 / 11.10 / 12.48 | 13.11 / 15.01 / 13.41 |
+| swing_ratio (%) | 98.09 / 97.57 / 98.66 | 99.50 / 99.56 / 99.76 |
+| static_phase_error (ps) | 6.82 / 0.28 / 10.27 | 2.336 / 2.075 / 2.853 |
+| lock_pull_in (ps) | 460 / 268 / 875 | 457.4 / 227.2 / 660.1 |
+| power at tt (mW) | 7.05 | 7.703 |
+| spacing_error_nominal (ps) | 5.09 / 11.8 / 19.7 | 21.31 / 20.17 / 18.82 |
+| spacing_error, 20 samples at tt (ps) | 17 lock at 22.0 to 87.2, 3 without a lock point | 15 lock at 47.4 to 135.2 (median 66.6), 5 with no value |
+| deterministic_jitter (ps) | 13.5 / 18.2 / 12.2 | 25.38 / 33.83 / 21.82 |
+| supply_time_step (ps) | 0.14 / 0.19 / 0.23 | 0.53 / 0.92 / 1.220 |
+| bandwidth (MHz) | 3.78 to 3.94 / 3.55 to 3.78 / 4.62 to 5.10 | 4.743 to 5.429 / 4.892 to 5.624 / 4.785 to 5.652 |
+| random_jitter, estimate (ps) | 12.6 / 9.2 / 11.8 | 14.73 / 9.734 / 18.11 |
+| lock_time (us) | 3.60 / 3.54 / 3.62 | 3.601 / 3.541 / 3.621 |
+| model_step_time (%) | 35.9 / 2.79 / 131 | 1.847 / 35.90 / 12.88 |
+| model_step_wave (%) | 9.39 / 5.03 / 20.23 | 9.252 / 25.00 / 14.24 |
+
+Range, overlap, swing, lock and power hold with margin on the extracted line. The spacing and supply rows got
+worse, and neither has been split by block on the extracted line yet. Two measured differences bear on them:
+the drawn buffers take 1.75 to 2.6 ns from node to phase, against 1.15 to 1.65 ns on the schematic, and each
+drawn node carries 10 to 12 fF of wiring to the substrate beside only 20 fF of MIM to VDD. Without mismatch,
+P1 to P5 read 15 to 21 ps early, because the node swing still falls along the line and the first stages run fast
+(doc/notes/layout-p0-lag.md). The model and the transistor loop now agree after the period step at tt and ff and
+differ at ss, where the transistor loop settles more slowly than the model.
 
 The controller runs in the transistor loop through ngspice's d_cosim (Icarus), loads the corner's start band
 (`benches/start_bands.txt`: band 2 at tt, 5 at ss, 0 at ff, the bands the model's search picks at 250 MHz)
 through its band override register, and releases the pump itself. The loop bench's window opens 56 reference
-cycles after the release, so at tt and ff part of the static error is the end of the settling tail. At ff the
-fast preset of band 0 leaves P8 875 ps early, more than the 200 to 600 ps aimed at, because 250 MHz sits near
-the slow end of band 0 there.
+cycles after the release, so part of the static error is the end of the settling tail. At ff the fast preset of
+band 0 leaves P8 660 ps early, more than the 200 to 600 ps aimed at, because 250 MHz sits near the slow end of
+band 0 there.
 
-The compare bench steps the reference period from 4.0 to 4.2 ns in the model and in the transistor loop. At ss
-the two agree, while at tt and especially at ff the transistor loop corrects about twice as much a cycle as the
-model right after the step (doc/notes/compare-ff-faster-transistors.md). Until that is found, the model's
-bandwidth at ff may read low.
+The compare bench steps the reference period from 4.0 to 4.2 ns in the model and in the transistor loop. On the
+extracted line the two agree at tt and ff, while at ss the transistor loop takes 83 ns to cover 1 - 1/e of the
+step against the model's 53 ns. Until that is found, the model's bandwidth at ss may read high.
 
 Random jitter by source, estimate (model bench, P8, 10 kHz to 125 MHz, ps rms):
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| delay cells | 11.4 | 7.4 | 10.2 |
-| replica (vbp) | 3.8 | 3.0 | 4.3 |
-| bias | 2.4 | 2.8 | 2.4 |
-| output buffers | 2.2 | 3.1 | 1.9 |
-| V2I | 2.0 | 1.5 | 2.2 |
-| pump, reference buffer, regulator and the P0 side of each source, root sum | 1.3 | 1.5 | 1.7 |
-| total | 12.6 | 9.2 | 11.8 |
+| delay cells | 13.5 | 7.7 | 17.1 |
+| replica (vbp) | 4.1 | 3.5 | 4.4 |
+| bias | 2.2 | 2.8 | 1.8 |
+| output buffers | 2.5 | 3.2 | 1.9 |
+| V2I | 1.9 | 1.5 | 2.1 |
+| pump, reference buffer, regulator and the P0 side of each source, root sum | 1.7 | 1.8 | 2.1 |
+| total | 14.7 | 9.7 | 18.1 |
 
-The split is from `bridl_model figures` on `tests/cases/model/{tt,ss,ff}.params`, which `make characterise`
-wrote from the model bench at each corner. The phase noise by source at tt is drawn in
-`doc/plots/phase_noise_tt.png`.
+The split is from `bridl_model figures` on the parameter files that the CI run's model bench wrote at each
+corner. The noise script runs the schematic cells, since the drawn line arrives flat, with each node's extracted
+capacitance lumped to ground, so the figure is an estimate for the drawn line's node loads. The phase noise by
+source at tt is drawn in `doc/plots/phase_noise_tt.png`.
 
-Deterministic jitter by block at ss (supply bench split, `make supply-split`, 2026-12-20, 10 MHz amplitude of
-P8's deviation with the ripple on one block's supply at a time):
+Deterministic jitter by block at ss on the schematic line, before the layout (supply bench split, `make supply-split`,
+2026-12-20, 10 MHz amplitude of P8's deviation with the ripple on one block's supply at a time). It has not been
+run on the extracted line yet.
 
 | ripple on | ps |
 |---|---|
@@ -131,35 +168,37 @@ design, and 320 MHz at ss has never run on transistors.
 
 ![lock transient](doc/plots/lock_tt.png) ![tuning](doc/plots/tuning_tt.png) ![phase noise](doc/plots/phase_noise_tt.png)
 
-The lock and tuning plots are drawn by `doc/plots/plot.py` from the earlier loop and vcdl runs named in their
-titles, and the phase-noise plot by `doc/plots/phase_noise.py` from the model's noise table.
+The tuning plot is drawn by `doc/plots/plot.py` from the CI run's vcdl bench at tt and the phase-noise plot by
+`doc/plots/phase_noise.py` from the noise table of its model bench at tt. The lock plot is still the earlier
+schematic run named in its title, because the loop bench's data file has changed its columns since.
 
 Figures that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI
 prints at the end of every run.
 
 ### Bench CPU time
 
-CPU time of each bench at each corner in the same CI run, with every bench running together on eight cores
-(user and system time of the simulator processes of each run folder, read from /proc every 3 s), against the
-bench's limit in `signoff/bridl.toml`. The whole run took 54 minutes of wall time: 1 for the builds and unit
-tests, 42 for the rows and 11.5 for the planted faults.
+CPU time of each bench at each corner in the same CI run, with every bench of both configurations running
+together on eight cores (user and system time of the processes of each run folder, read from /proc every 3 s),
+against the bench's limit in `signoff/bridl.toml` or `signoff/vcdl.toml`. The whole run took 51.9 minutes of
+wall time: about 1 for the builds, unit tests and layout, 41.2 for the rows and 9.6 for the planted faults. The
+fault's model runs work in copies outside the project folder, which the monitor did not read.
 
 | bench | tt | ss | ff | limit |
 |---|---|---|---|---|
-| vcdl | 661 s | 667 s | 709 s | 35 min |
-| loop | 823 s | 799 s | 964 s | 35 min |
-| compare | 904 s | 870 s | 1037 s | 40 min |
-| model | 428 s | 446 s | 524 s | 20 min |
-| spacing, nominal | 41 s | 30 s | 51 s | 20 min |
-| spacing, one mismatch sample at tt | 97 to 295 s (3303 s for all 20) | | | 20 min |
-| supply | 584 s | 574 s | 588 s | 25 min |
-| cp | 358 s | 301 s | 403 s | 15 min |
-| pfd | 132 s | 144 s | 154 s | 10 min |
-| model, in the loop-capacitor fault | 481 s | 474 s | 559 s | 20 min |
+| vcdl | 591 s | 560 s | 610 s | 35 min |
+| loop | 754 s | 710 s | 778 s | 35 min |
+| compare | 883 s | 874 s | 894 s | 40 min |
+| model | 521 s | 480 s | 570 s | 20 min |
+| spacing, nominal | 103 s | 100 s | 117 s | 20 min |
+| spacing, one mismatch sample at tt | 71 to 400 s (3416 s for all 20) | | | 20 min |
+| supply | 542 s | 538 s | 568 s | 25 min |
+| cp | 464 s | 258 s | 433 s | 15 min |
+| pfd | 120 s | 113 s | 119 s | 10 min |
+| spacing in `signoff/vcdl.toml` | 79 s | 78 s | 89 s | 20 min |
 | logic, reset | under 3 s | | | 10 and 5 min |
 
-The run is longer than the 45 minutes aimed at. The compare bench at ff starts late in the queue and sets the
-end of the rows, and the fault reruns the model bench at every corner after them.
+Two aims are missed: the run is longer than the 45 minutes aimed at, and the cp bench at tt took 464 s, above
+half its 15-minute limit (450 s), where the same bench took 358 s in the CI run of 4769267.
 
 ## The drawn delay line
 
@@ -201,7 +240,9 @@ every corner. A planted fault crosses the inputs of buffer 4, which LVS must cat
 own extraction, `build/layout/vcdl.spice`, which `layout/vcdl.py` writes with Magic: the sign-off's
 capacitance-only extraction, with the parallel fingers of each device merged into one instance with m and
 the fingers' mean junction areas. It runs in a third of the time of the sign-off's, which keeps one instance a
-finger (doc/notes/layout-back-in-the-loop.md).
+finger (doc/notes/layout-back-in-the-loop.md). In the CI run of 484bf63 it ends in SIGNOFF PASS: DRC clean in both
+decks, LVS matched, `drawn_spacing_error` 21.31, 20.17 and 18.82 ps at tt, ss and ff, and the planted fault
+caught by LVS.
 
 The IP's configuration, `signoff/bridl.toml`, lists the drawn line as its cell with the same layout key, so
 every bench there simulates the extracted line. The drawn nodes carry about 60 fF of wiring and contact
