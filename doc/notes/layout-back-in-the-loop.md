@@ -51,6 +51,15 @@ benches for it:
   slope times (1 - period slope), as the model's loop gain does. Along the table's slope alone it took two
   corrections at ff.
 - start bands 2, 5 and 0 at tt, ss and ff, from the model's search on the new parameter files.
+- noise script, slow nodes: at tt the reference buffer's inner node ref_bar rolled off early at the DC trip point
+  and was taken as a slow node, but it switches rail to rail in the clean run, and the DC step moved it by only
+  0.09 mV, which stopped the bench. Only nodes that swing less than 0.1 V in the clean run are taken
+  quasi-statically now.
+- vcdl and spacing benches, run ends: the second conditioning cell puts P0 one more stage behind the reference
+  edge. The vcdl bench then missed node 8's swing window at ss (swing ratio unmeasured), and 17 of 20 mismatch
+  samples found P8 after the end of the run near lock. The vcdl run now lasts 1.4 times the predicted delay
+  before its tail (was 1.25) and the spacing run 4.5 ns after its wavefront (was 3.5 ns); at the fourth P8 rise
+  the lock deck still moved by 66 ps at tt and 268 ps at ff on this layout, so it keeps the seventh.
 
 ## The schematic without wire loads
 
