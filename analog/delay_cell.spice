@@ -9,7 +9,7 @@ XMLN out_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2
 * node capacitance
 * The linear part of C_node sits on the outputs as MIM to vdd, so the node stays referred to vdd.
 * The drawn wiring adds about 60 fF to each node, so the MIM is only what the node lacks of its design value.
-XCP out_p vdd sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, with the drawn wiring band 0 runs near 8.5 ns at tt
+XCP out_p vdd sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, with the drawn wiring band 0 runs near 9 ns at tt
 XCN out_n vdd sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as XCP
 
 * input pair

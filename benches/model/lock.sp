@@ -4,8 +4,8 @@ Bridl characterisation: line delay clocked near its own delay, at 4.0 and 4.2 ns
 
 * reference through 100 Ohm with 100 ps edges
 * The first edges from the operating point start from settled levels and run slow, and the drawn line
-* with its buffers still moved by 20 to 30 ps a period at the fourth P8 rise, so the seventh is read
-* and checked against the one before.
+* with its buffers still moved by 66 ps (tt) to 268 ps (ff) a period at the fourth P8 rise, so the
+* seventh is read and checked against the one before.
 Vsrc ref_src 0 pulse(0 {vdd} 0.2n 100p 100p 1.9n 4n)
 
 .options method=trap klu
