@@ -99,7 +99,10 @@ Cw_vbn_f vbn_f 0 40f
 Cw_vcasc vcasc 0 40f
 
 * Every point of the dc sweep needs gmin stepping, so the plain Newton attempt is skipped.
-.options method=trap noopiter
+* Under KLU the transients' operating points at tt and ff failed gmin and source stepping without a
+* shunt on every node and fell back to a transient operating point. 1 TOhm moves the pump currents by
+* about 1 pA and the mismatch by 0.00001 points.
+.options method=trap noopiter rshunt=1e12
 
 .control
 set num_threads=1

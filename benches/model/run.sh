@@ -65,17 +65,41 @@ if ! grep -qi '^\.subckt[[:space:]]\+sky130_fd_sc_hd__inv_8[[:space:]]' "$SIGNOF
     echo ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" >> "$work/common.inc"
 fi
 
+# Decks that need no other deck's result run beside the chain that does, each its own single-threaded
+# ngspice, so a run's time is its longest chain: currents, then the line points, then the lock point.
+# The CPU time is the same as one after another.
+pids=()
+decks=()
+start() {
+  simulate "$1" &
+  pids+=($!)
+  decks+=("$1")
+}
+finish() {
+  local k failed=""
+  for k in "${!pids[@]}"; do
+    wait "${pids[$k]}" || failed="$failed ${decks[$k]}"
+  done
+  pids=()
+  decks=()
+  [ -z "$failed" ] || fail "ngspice failed on$failed"
+}
+# a failed step leaves no deck running behind it
+trap 'kill "${pids[@]}" 2>/dev/null || true' EXIT
+
 # block measurements
 cp "$here/line_circuit.inc" "$work/"
 "$python" "$here/charac.py" plan "$work" --band "$band" --vdd "$SIGNOFF_VDD" || fail "plan"
-for deck in currents loopfilter pfd sampler; do
-  simulate $deck.sp
+for deck in loopfilter pfd sampler; do
+  start $deck.sp
 done
+simulate currents.sp
 "$python" "$here/charac.py" line "$work" || fail "choosing the line points"
 simulate line.sp
 "$python" "$here/charac.py" lock "$work" || fail "choosing the lock point"
+start static.sp
 simulate lock.sp
-simulate static.sp
+finish
 "$python" "$here/charac.py" params "$work" --corner "$SIGNOFF_CORNER" --temp "$SIGNOFF_TEMP" \
   --out "$params" \
   --comment "written by bash benches/model/run.sh $mode at corner $SIGNOFF_CORNER" \

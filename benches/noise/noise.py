@@ -2,9 +2,10 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -49,6 +50,7 @@ class Run:
         with open(os.path.join(self.work, ".spiceinit"), "w") as handle:
             handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         self.log = open(os.path.join(self.work, "noise.log"), "w")
+        self.log_lock = threading.Lock()
         # The noise sources and sensitivities are taken on the schematic line and its leaves, which come
         # ahead of the netlist, because a drawn line arrives flat and has no cells to take apart. The
         # kit cells that the buffers use come along when the netlist does not bring them.
@@ -71,8 +73,9 @@ class Run:
                 self.lib.add_text(cell.group(0), kit)
 
     def note(self, text):
-        self.log.write(text + "\n")
-        self.log.flush()
+        with self.log_lock:
+            self.log.write(text + "\n")
+            self.log.flush()
 
     def deck(self, template, name, fields):
         with open(os.path.join(HERE, template)) as handle:
@@ -97,12 +100,14 @@ class Run:
             target = os.path.join(self.work, output)
             if os.path.exists(target):
                 os.remove(target)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        # The CPU time is the child's own, since two decks may run at once (see main).
         with open(log_path, "w") as log:
-            result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=self.work,
-                                    stdout=log, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+            child = subprocess.Popen(["ngspice", "-b", os.path.basename(deck)], cwd=self.work,
+                                     stdout=log, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(child.pid, 0)
+            child.returncode = os.waitstatus_to_exitcode(status)
+        result = child
+        cpu = usage.ru_utime + usage.ru_stime
         with open(log_path) as log:
             text = log.read()
         bad = [line for line in text.split("\n")
@@ -1244,9 +1249,31 @@ def main(argv):
         run.note("lock vctrl moved to %.4f V" % vctrl)
         ip, fields, nodesets = ip_operating_point(run, band, vctrl, gains)
         pre = line_prerun(run, ip, line)
-    kernels, share = line_kicks(run, ip, line, pre)
-    diff, tail = line_cell_noise(run, ip, line)
+    # The line's kicks and cell noise run in a second thread beside the buffers, bias and pump, each deck
+    # its own single-threaded ngspice with its own files, so the run takes the longer of the two chains.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        line_chain = pool.submit(lambda: (line_kicks(run, ip, line, pre), line_cell_noise(run, ip, line)))
+        white, flicker, outbuf_psd, refbuf_psd, groups = block_chain(run, ip, line, pre, fields, nodesets,
+                                                                   vctrl, freq)
+        (kernels, share), (diff, tail) = line_chain.result()
+    duty = overlap / PERIOD
 
+    nodes = line_node_psd(kernels, share, diff, tail, freq)
+    tables = {"cell": sum(nodes[m] for m in range(10)), "cell_p0": nodes[0] + nodes[1],
+              "outbuf": outbuf_psd, "outbuf_p0": outbuf_psd, "refbuf": refbuf_psd,
+              "pump": psd.switched_current_psd(white, flicker, duty, freq)}
+    for group in ("replica", "v2i", "bias", "vreg"):
+        tables[group], tables[group + "_p0"] = groups[group]
+    for name, kind in SOURCES:
+        if kind != "vctrl":
+            run.note("%-10s %-8s open-loop rms %.3f ps (10 kHz to 125 MHz)"
+                     % (name, kind, psd.rms(freq, tables[name], 1e4, 1.25e8) * 1e12))
+    append_tables(params_path, freq, tables)
+    run.note("appended the noise keys to %s" % params_path)
+
+
+def block_chain(run, ip, line, pre, fields, nodesets, vctrl, freq):
+    """Output and reference buffers, bias groups and pump: their PSDs and the pump's noise."""
     outbuf = outbuf_spec(run, pre)
     measured = block_measure(run, outbuf, ip)
     kick_kernels, quiet_outbuf, slow, shared = block_kicks(run, outbuf, ip, measured)
@@ -1268,20 +1295,7 @@ def main(argv):
     groups = bias_noise(run, fields, nodesets, sense, quiet, freq)
 
     white, flicker = pump_noise(run, ip, vctrl)
-    duty = overlap / PERIOD
-
-    nodes = line_node_psd(kernels, share, diff, tail, freq)
-    tables = {"cell": sum(nodes[m] for m in range(10)), "cell_p0": nodes[0] + nodes[1],
-              "outbuf": outbuf_psd, "outbuf_p0": outbuf_psd, "refbuf": refbuf_psd,
-              "pump": psd.switched_current_psd(white, flicker, duty, freq)}
-    for group in ("replica", "v2i", "bias", "vreg"):
-        tables[group], tables[group + "_p0"] = groups[group]
-    for name, kind in SOURCES:
-        if kind != "vctrl":
-            run.note("%-10s %-8s open-loop rms %.3f ps (10 kHz to 125 MHz)"
-                     % (name, kind, psd.rms(freq, tables[name], 1e4, 1.25e8) * 1e12))
-    append_tables(params_path, freq, tables)
-    run.note("appended the noise keys to %s" % params_path)
+    return white, flicker, outbuf_psd, refbuf_psd, groups
 
 
 if __name__ == "__main__":

@@ -124,7 +124,8 @@ let wave = first_wave
 * conditioning cells, cell 0 and the drawn buffer put P0 about a period behind that edge.
 let half = supply/2
 let step = per/200
-let tstop = lead + wave*per + 4.5n
+let run_tail = 4.5n
+let tstop = lead + wave*per + run_tail
 let runs_max = 12
 let vlow = 0.45
 let vhigh = 1.25
@@ -274,7 +275,7 @@ while runs < runs_max and done = 0
     if done = 0 and wave < 9
       let later = 1
       let wave = wave + 1
-      let tstop = lead + wave*per + 4.5n
+      let tstop = lead + wave*per + run_tail
     end
   end
 
@@ -321,7 +322,7 @@ while runs < runs_max and done = 0
   * Later runs stop just after the P0 rise that follows the wavefront.
   if short = 1
     let wave = wave_final
-    let tstop = lead + wave*per + 4.5n
+    let tstop = lead + wave*per + run_tail
   end
   if short = 0 and t0 > 0 and done = 0 and later = 0
     let tstop = t0 + per + 0.6n
@@ -372,7 +373,7 @@ while runs < runs_max and done = 0
     let have_above = 0
     let turned = 0
     let peak_run = 0
-    let tstop = lead + wave*per + 4.5n
+    let tstop = lead + wave*per + run_tail
   end
 
   * top of the turned curve
