@@ -87,6 +87,13 @@ finish() {
 # a failed step leaves no deck running behind it
 trap 'kill "${pids[@]}" 2>/dev/null || true' EXIT
 
+# The compare bench's transistor loop needs no block measurement, so it runs beside them.
+if [ "$mode" = compare ]; then
+  bash "$here/compare.sh" transistors "$band" &
+  pids+=($!)
+  decks+=("the transistor loop")
+fi
+
 # block measurements
 cp "$here/line_circuit.inc" "$work/"
 "$python" "$here/charac.py" plan "$work" --band "$band" --vdd "$SIGNOFF_VDD" || fail "plan"
@@ -108,7 +115,7 @@ finish
 
 # The step comparison needs no noise tables, so only the model bench makes them.
 if [ "$mode" = compare ]; then
-  exec bash "$here/compare.sh" "$params" "$band"
+  exec bash "$here/compare.sh" model "$params" "$band"
 fi
 
 [ -f "$root/benches/noise/run.sh" ] || fail "benches/noise/run.sh is missing, so the noise tables can't be made"
