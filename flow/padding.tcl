@@ -1,0 +1,2 @@
+# A tie cell right beside some kit cells breaks npc.2, so keep one site free on either side.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
