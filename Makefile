@@ -6,7 +6,7 @@ MODEL := build/model/bridl_model
 SIGNOFF := signoff
 PYTHON_EXE ?= python3
 
-.PHONY: all measure model layout unit lint loop vcdl pfd cp reset supply supply-split spacing spacing-mismatch logic characterise reset-fault loop-range loop-behavioural test clean
+.PHONY: all measure model layout unit lint loop vcdl pfd cp reset supply flow flow-plot supply-split spacing spacing-mismatch logic characterise reset-fault loop-range loop-behavioural test clean
 
 all: measure model
 
@@ -41,6 +41,13 @@ loop: measure
 
 vcdl pfd cp reset supply:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
+# the controller through ORFS, with the reset test on its routed netlist (build/flow)
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
+
+flow-plot:
+	$(PYTHON_EXE) doc/plots/flow_layout.py build/flow/results/sky130hd/bridl_ctrl/base/6_final.gds doc/plots/flow_bridl_ctrl.png
 
 logic: model
 	bash model/logic.sh
