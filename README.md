@@ -70,7 +70,9 @@ Rows of the specification (limits as locked in `signoff/bridl.limits.toml` and `
 | model_step_wave | at most 20 % | 9.252 | missed: 25.00 | 14.24 | `compare` bench, transistors and model |
 | logic_bench and logic_cases | 0 failures, at least 5 cases | 0 of 40 | | | `logic` bench (`bash model/logic.sh`), model |
 | reset_unknowns | 0 | 0 | | | `reset` test in Icarus |
-| flow_setup_slack, flow_hold_slack, flow_violations | | not built | | | |
+| flow_setup_slack, worst over the flow's slow and fast corners | at least 0 ns | 0.50 | | | `flow` bench, `signoff sim` on deaa036 |
+| flow_hold_slack, worst over the flow's slow and fast corners | at least 0 ns | 0.14 | | | `flow` bench, `signoff sim` on deaa036 |
+| flow_violations, routing DRC, antenna, slew, capacitance and fanout | 0 | 0 | | | `flow` bench, `signoff sim` on deaa036 |
 
 Design targets kept as the project's own rows:
 
@@ -81,6 +83,7 @@ Design targets kept as the project's own rows:
 | pfd_overlap, coincident inputs | at most 350 ps | 216.9 | 251.3 | 187.4 | `pfd` bench |
 | cp_mismatch over Vctrl 0.4 to 1.3 V | at most 1.5 % | 0.0117 | 0.0113 | 0.0174 | `cp` bench |
 | supply_time_step, P0 period spread at the supply bench's step | at most 1 ps | 0.53 | 0.92 | missed: 1.22 | `supply` bench |
+| netlist_reset_unknowns, reset test on the routed netlist | 0 | 0 | | | `flow` bench, `signoff sim` on deaa036 |
 
 ### Before and after extraction
 
@@ -196,6 +199,7 @@ fault's model runs work in copies outside the project folder, which the monitor 
 | pfd | 120 s | 113 s | 119 s | 10 min |
 | spacing in `signoff/vcdl.toml` | 79 s | 78 s | 89 s | 20 min |
 | logic, reset | under 3 s | | | 10 and 5 min |
+| flow, in `signoff sim` on deaa036 beside another CI run | 569 s (7.9 min of wall time) | | | 25 min |
 
 Two aims are missed: the run is longer than the 45 minutes aimed at, and the cp bench at tt took 464 s, above
 half its 15-minute limit (450 s), where the same bench took 358 s in the CI run of 4769267.
@@ -256,10 +260,66 @@ still swung 12 % more than the others and the drawn P0 buffer ran about 20 ps la
 cell with a spare buffer on its node now sits ahead of cell 0. The drawn leaves have lost their estimated wire
 loads, as LVS requires.
 
+## The controller's flow
+
+`flow/run.sh` takes the controller `bridl_ctrl` through the stock OpenROAD-flow-scripts (ORFS) flow under
+`FLOW_HOME` for the sky130hd platform, from the same `rtl/*.sv` that the logic bench verilates (Yosys reads
+them with its built-in `read_slang`). The run goes to `build/flow/` and is never committed. The flow is
+configured by `flow/config.mk` and constrained by `flow/bridl_ctrl.sdc`, and it runs on two cores
+(`NUM_CORES=2`, which also sets OpenROAD's threads) because CI runs it beside the simulations.
+
+Timing is closed at the top of the controller's range, `clk_logic` at 80 MHz (12.5 ns), against the kit's
+`ss_100C_1v60` and `ff_n40C_1v95` Liberty files together (`CORNERS = slow fast`), with a 5 % derate early and
+late on cells and nets. Port delays count from the mean clock arrival of the built tree (`at_mean_arrival`
+of signoff's `sdc.tcl`), so the timing repair after CTS runs in `flow/post_cts.tcl`, once the SDC has been
+read again with the tree in place. Hold is repaired with 0.1 ns of margin (`HOLD_SLACK_MARGIN`).
+
+| ports | budget in the SDC | why |
+|---|---|---|
+| `reg_addr`, `reg_wdata`, `reg_we` in, `reg_rdata` out | 4.0 ns outside the macro each way, 0 for hold | the chip drives and samples the register port on `clk_logic`, and the read is combinational, so 4.5 ns stay for the read mux |
+| `coarse`, `preset`, `pump_en`, `lock`, `cal_fail` out | 6.25 ns outside, 0 for hold | levels that the analog blocks take without a clock of their own, or that the detector retimes on buffered P0 |
+| `snap[8:1]`, `vc_low`, `vc_high`, `stall`, `enable`, `rst_n` in | 2 ns from the port, no hold check | asynchronous, and they reach only the first stage of `bridl_sync` (or reset pins), so they get a bound instead of a setup check |
+| `stall` to `lock` and to `reg_rdata[0]` | 2 ns and 4.5 ns inside the macro | `stall` clears `lock` without a clock, and `lock` is also status bit 0 |
+
+Inputs are driven by `sky130_fd_sc_hd__buf_2`, outputs see 20 fF, and the fanout limit is 16, since the
+kit's Liberty sets none. While the clock tree is built the limit is 10 (`flow/pre_cts.tcl`), because
+TritonCTS sizes its leaves by the mean and put 19 registers on one leaf at 16
+(doc/notes/flow-clock-leaf-fanout.md). A tie cell gets one free site on either side before every
+legalisation (`flow/padding.tcl`), because `conb_1` beside some cells breaks the npc.2 rule. The final
+netlist of this run has no tie cell.
+
+The flow bench prints the worst setup and hold slack over both corners from the final report's path
+sections, and the sum of the routing DRC entries, antenna nets, and slew, capacitance and fanout violations
+after routing. It then runs the reset test (`benches/reset/`) on the routed netlist `6_final.v` with the kit's
+sky130_fd_sc_hd Verilog cell models in Icarus and prints `netlist_unknown_outputs`, which the project's row
+`netlist_reset_unknowns` holds at 0. A failed step, a missing report, a report it can't read or a netlist
+that doesn't simulate makes the bench fail.
+
+The routed block, from `signoff sim signoff/bridl.toml flow` on commit deaa036:
+
+| figure | value |
+|---|---|
+| cells, without fill and tap cells | 599 (99 flip-flops, 370 multi-input gates, 71 repair buffers, 30 clock buffers, 29 inverters) |
+| tap and fill cells | 172 and 1116 |
+| cell area, tap cells included | 6475 um2 |
+| die | 117.08 by 117.08 um, 13,708 um2 (51 % of the core is cells) |
+| worst setup slack | 0.50 ns, `stall` to `lock`, slow corner |
+| worst hold slack | 0.14 ns, `bridl_sync` first to second stage, fast corner |
+| violations after routing | 0 |
+| unknown outputs after reset, routed netlist | 0 |
+
+![routed controller](doc/plots/flow_bridl_ctrl.png)
+
+The picture is drawn from the routed GDS by `doc/plots/flow_layout.py` (`make flow-plot`). The flow bench
+took 569 s of CPU and 7.9 minutes of wall time in that run, with another CI run on the machine, against its
+25-minute limit. Detailed routing takes about 300 s of it. The bounds on `stall` first came out negative
+(doc/notes/flow-stall-bounds.md).
+
 ## Building and testing
 
 The project needs the machine's ngspice 45, Icarus Verilog, Verilator, Magic, the klayout module of `PYTHON_EXE`, the sky130A kit under `PDK_ROOT`, CMake,
-a C++17 compiler, `/usr/bin/python3` with numpy, and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run whose last line is
+Yosys with its built-in `read_slang`, OpenROAD with the OpenROAD-flow-scripts (ORFS) flow under `FLOW_HOME` and KLayout for the controller's flow,
+a C++17 compiler, `/usr/bin/python3` with numpy and yaml, and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 On a fresh machine, two commands set up and run everything:
@@ -284,6 +344,8 @@ Other targets:
 | `make spacing-mismatch` | 20 mismatch samples of the spacing bench and of the line mismatch deck, outside CI |
 | `make supply-split` | the supply bench with the ripple on one block at a time at ss, outside CI |
 | `make loop-range` | the transistor loop at 200 MHz at ff and 320 MHz at ss, outside CI |
+| `make flow` | the controller through ORFS and the reset test on its routed netlist (`build/flow/`) |
+| `make flow-plot` | the picture of the routed controller from the last flow run |
 | `make reset-fault` | the reset test on a copy of the RTL with a register left out of reset, outside CI |
 | `make loop-behavioural` | the development loop whose line, detector and pump are behavioural |
 
@@ -295,6 +357,7 @@ Other targets:
 | `benches/` | ngspice testbenches, the sign-off benches and the block benches |
 | `layout/` | the delay line's layout script, its plot and the macro's area estimate |
 | `rtl/` | the controller `bridl_ctrl` in SystemVerilog |
+| `flow/` | the controller's ORFS configuration, SDC, hooks and run script |
 | `model/` | the C++ loop model around the Verilated controller, and the logic bench |
 | `measure/` | C++ phase measurement used by the loop bench, with its tests |
 | `sim/` | the behavioural development loop |
