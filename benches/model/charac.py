@@ -231,16 +231,6 @@ def fit_delay(currents, delays):
     return lambda current: np.exp(np.polyval(coefficients, np.log(np.asarray(current, dtype=float))))
 
 
-def line_points_text(points):
-    """Control lines that hand the line deck its points."""
-    bands = " ".join(str(band) for band, _, _ in points)
-    levels = " ".join(f"{v:.4f}" for _, v, _ in points)
-    currents = " ".join(f"{current * 1e-6:.6e}" for _, _, current in points)
-    return (f"compose point_band values {bands}\n"
-            f"compose point_vctrl values {levels}\n"
-            f"compose point_current values {currents}\n")
-
-
 def read_line_points(log_path):
     """The 'point' lines of the line deck's log: a settled edge's delays at each point."""
     rows = []
@@ -521,10 +511,12 @@ def command_line(args):
     plan = load_plan(args.work)
     levels, means, _ = measured_currents(args.work, plan)
     fit = choose_line_points(levels, means["tail_ua"], plan["fit_points"])
-    # highest current first, so the first run's stop time from the design law has the most margin
-    order = sorted(fit, key=lambda item: -item[2])
-    render(os.path.join(here, "line.sp"), os.path.join(args.work, "line.sp"),
-           {"POINTS": line_points_text(order), "PRODUCT": f"{design_product():.6e}"})
+    # one deck a point, so that the points run side by side
+    for k, point in enumerate(sorted(fit, key=lambda item: -item[2])):
+        band, vctrl, current = point
+        render(os.path.join(here, "line.sp"), os.path.join(args.work, f"line_{k}.sp"),
+               {"BAND": str(band), "VCTRL": f"{vctrl:.4f}", "CURRENT": f"{current * 1e-6:.6e}",
+                "PRODUCT": f"{design_product():.6e}"})
     with open(os.path.join(args.work, "line_points.json"), "w") as handle:
         json.dump({"fit": fit}, handle)
     return 0
@@ -582,7 +574,9 @@ def command_lock(args):
     values = {"VCTRL": f"{vctrl:.4f}"}
     for bit, value in enumerate(band_bits(band)):
         values[f"BIT{bit}"] = f"{value * plan['vdd']:.4g}"
-    render(os.path.join(here, "lock.sp"), os.path.join(args.work, "lock.sp"), values)
+    # one deck a period, so that the two run side by side
+    for name, period in (("lock_a", "4.0n"), ("lock_b", "4.2n")):
+        render(os.path.join(here, "lock.sp"), os.path.join(args.work, name + ".sp"), dict(values, PERIODS=period))
     with open(os.path.join(args.work, "lock_band.inc"), "w") as handle:
         handle.write(band_sources(band, plan["vdd"]))
     steps, _, end = step_plan(vctrl)

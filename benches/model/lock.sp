@@ -22,7 +22,7 @@ alter Vc2 dc = @BIT2@
 alter Vc3 dc = @BIT3@
 alter Vctrl dc = @VCTRL@
 
-foreach period 4.0n 4.2n
+foreach period @PERIODS@
   let width = $period/2 - 100p
   alter @Vsrc[pulse] = [ 0 $&supply 0.2n 100p 100p $&width $period ]
   let tmax = $period/200

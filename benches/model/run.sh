@@ -36,7 +36,7 @@ mkdir -p "$work"
 params=$SIGNOFF_DIR/bridl.params
 
 # One deck a run. A run fails on a non-zero exit, on any error line and on a measure that failed,
-# because ngspice keeps a failed measure's old value. line.sp and pfd.sp stop on a breakpoint, which
+# because ngspice keeps a failed measure's old value. The line and pfd decks stop on a breakpoint, which
 # ngspice reports as an interrupted simulation, so only an interruption by an error counts.
 simulate() {
   local deck=$1
@@ -66,32 +66,30 @@ if ! grep -qi '^\.subckt[[:space:]]\+sky130_fd_sc_hd__inv_8[[:space:]]' "$SIGNOF
 fi
 
 # Decks that need no other deck's result run beside the chain that does, each its own single-threaded
-# ngspice, so a run's time is its longest chain: currents, then the line points, then the lock point.
+# ngspice, so a run's time is its longest chain: currents, then the line points, then the lock runs.
 # The CPU time is the same as one after another.
-pids=()
-decks=()
+declare -A jobs=()
 start() {
   simulate "$1" &
-  pids+=($!)
-  decks+=("$1")
+  jobs[$!]=$1
 }
+# waits for the given jobs, or for every job left
 finish() {
-  local k failed=""
-  for k in "${!pids[@]}"; do
-    wait "${pids[$k]}" || failed="$failed ${decks[$k]}"
+  local pids=("$@") pid failed=""
+  [ ${#pids[@]} -gt 0 ] || pids=("${!jobs[@]}")
+  for pid in "${pids[@]}"; do
+    wait "$pid" || failed="$failed ${jobs[$pid]}"
+    unset "jobs[$pid]"
   done
-  pids=()
-  decks=()
-  [ -z "$failed" ] || fail "ngspice failed on$failed"
+  [ -z "$failed" ] || fail "failed:$failed"
 }
 # a failed step leaves no deck running behind it
-trap 'kill "${pids[@]}" 2>/dev/null || true' EXIT
+trap 'kill "${!jobs[@]}" 2>/dev/null || true' EXIT
 
 # The compare bench's transistor loop needs no block measurement, so it runs beside them.
 if [ "$mode" = compare ]; then
   bash "$here/compare.sh" transistors "$band" &
-  pids+=($!)
-  decks+=("the transistor loop")
+  jobs[$!]="the transistor loop"
 fi
 
 # block measurements
@@ -101,12 +99,23 @@ for deck in loopfilter pfd sampler; do
   start $deck.sp
 done
 simulate currents.sp
+
 "$python" "$here/charac.py" line "$work" || fail "choosing the line points"
-simulate line.sp
+points=()
+for deck in "$work"/line_[0-9]*.sp; do
+  start "$(basename "$deck")"
+  points+=($!)
+done
+[ ${#points[@]} -gt 0 ] || fail "no line deck was written"
+finish "${points[@]}"
+cat "$work"/line_[0-9]*.log > "$work/line.log"
+
 "$python" "$here/charac.py" lock "$work" || fail "choosing the lock point"
-start static.sp
-simulate lock.sp
+for deck in static lock_a lock_b; do
+  start $deck.sp
+done
 finish
+cat "$work/lock_a.log" "$work/lock_b.log" > "$work/lock.log"
 "$python" "$here/charac.py" params "$work" --corner "$SIGNOFF_CORNER" --temp "$SIGNOFF_TEMP" \
   --out "$params" \
   --comment "written by bash benches/model/run.sh $mode at corner $SIGNOFF_CORNER" \
