@@ -20,7 +20,8 @@ namespace {
 const char* const usage =
     "usage: bridl_model figures --params FILE [--noise-csv FILE]\n"
     "       bridl_model step --params FILE --band K --out FILE [--step-cycle N] [--cycles N]\n"
-    "       bridl_model search --params FILE --ref-mhz F\n";
+    "       bridl_model search --params FILE --ref-mhz F\n"
+    "       bridl_model trace --params FILE --ref-mhz F --out FILE [--after-lock-ns N]\n";
 
 struct UsageError {
     std::string message;
@@ -249,6 +250,63 @@ int run_search(const Options& options)
     return 0;
 }
 
+// trace
+
+int run_trace(const Options& options)
+{
+    Params p = read_params(options.at("--params"), NoiseTables::optional);
+    double ref_mhz = number(options, "--ref-mhz", 250, 50, 1000);
+    double after_lock_ns = number(options, "--after-lock-ns", 1000, 0, 100000);
+    double period_ns = 1e3 / ref_mhz;
+    const std::string& path = options.at("--out");
+
+    std::ofstream out(path);
+    if (!out)
+        throw ParamError("cannot write " + path);
+    out << "# Written by bridl_model trace --params " << options.at("--params") << " --ref-mhz " << ref_mhz
+        << " --after-lock-ns " << after_lock_ns << "\n";
+    out << "# cold start: rst_n released at " << reset_release_ns << " ns, enable raised at " << enable_ns
+        << " ns, one row a reference period\n";
+    out << "# line_delay_ns: buffered P0 to buffered P8 at the running period, nan while the line is not running\n";
+    out << "# error_ps: the last P8 rise paired with the next buffered P0 in that period, nan when none was\n";
+    out << "time_ns state coarse preset pump_en lock cal_fail vctrl_v line_delay_ns error_ps\n";
+
+    // Rows are written by actions queued ahead of the run, so the cold start itself runs as in search.
+    double limit_ns = enable_ns + cold_start_limit_us * 1e3 + after_lock_ns;
+    double stop_ns = limit_ns;
+    std::size_t pairs_seen = 0;
+    Loop loop(p, period_ns);
+    for (long row = 1; row * period_ns <= limit_ns; ++row) {
+        loop.at(row * period_ns, [&](Loop& l) {
+            if (l.now_ns() > stop_ns)
+                return;
+            const ControllerOutputs& pins = l.outputs();
+            double delay = l.line_running() ? l.line_delay_now_ns() : std::nan("");
+            double error = std::nan("");
+            if (l.pairs().size() > pairs_seen) {
+                error = l.pairs().back().error_ns * 1e3;
+                pairs_seen = l.pairs().size();
+            }
+            char line[160];
+            std::snprintf(line, sizeof line, "%.3f %u %u %u %d %d %d %.5f %.5f %.3f\n", l.now_ns(), l.state(),
+                          pins.coarse, pins.preset, pins.pump_en, pins.lock, pins.cal_fail, l.vctrl(), delay, error);
+            out << line;
+        });
+    }
+
+    ColdStart result = cold_start(loop);
+    stop_ns = result.locked ? loop.now_ns() + after_lock_ns : loop.now_ns();
+    loop.run_until(stop_ns);
+    if (!out)
+        throw ParamError("cannot write " + path);
+
+    count("band", result.band);
+    count("cal_fail", result.cal_fail);
+    count("locked", result.locked);
+    figure("lock_time_us", result.lock_time_us);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -266,6 +324,9 @@ int main(int argc, char** argv)
                                   {"--params", "--band", "--out"}));
         if (command == "search")
             return run_search(parse(argc, argv, {"--params", "--ref-mhz"}, {"--params", "--ref-mhz"}));
+        if (command == "trace")
+            return run_trace(parse(argc, argv, {"--params", "--ref-mhz", "--out", "--after-lock-ns"},
+                                   {"--params", "--ref-mhz", "--out"}));
         std::cerr << "bridl_model: unknown command '" << command << "'\n" << usage;
         return 2;
     } catch (const UsageError& error) {

@@ -1,7 +1,9 @@
 // The two programs as a bench runs them: figures on stdout, errors with exit codes
+#include <cmath>
 #include <cstdlib>
 #include <sstream>
 #include <string>
+#include <vector>
 #include <sys/wait.h>
 
 #include "check.hpp"
@@ -79,6 +81,69 @@ int main(int argc, char** argv)
         Run figures = run(model + " figures --params cli_quiet.params");
         check::expect(figures.code == 1 && has(figures.err, "noise_freq_hz") && figures.out.empty(),
                       "figures needs them: " + figures.err);
+    });
+
+    check::run("trace", [&] {
+        Run search = run(model + " search --params " + linear + " --ref-mhz 250");
+        Run trace = run(model + " trace --params " + linear + " --ref-mhz 250 --out cli_trace.txt --after-lock-ns 200");
+        check::expect(trace.code == 0, "trace exits 0: " + trace.err);
+        check::expect(trace.out == search.out, "same band and lock time as search: " + trace.out);
+
+        std::string text = check::read_text("cli_trace.txt");
+        check::expect(text.rfind("# Written by bridl_model trace", 0) == 0, "trace names its generator");
+        std::istringstream lines(text);
+        std::vector<std::vector<double>> rows;
+        bool header = false;
+        for (std::string line; std::getline(lines, line);) {
+            if (line.rfind("time_ns state coarse preset pump_en lock cal_fail vctrl_v line_delay_ns error_ps", 0) == 0) {
+                header = true;
+                continue;
+            }
+            if (line.empty() || line[0] == '#')
+                continue;
+            std::istringstream fields(line);
+            std::vector<double> row;
+            for (std::string field; fields >> field;)
+                row.push_back(std::strtod(field.c_str(), nullptr));
+            rows.push_back(row);
+        }
+        check::expect(header, "column header present");
+        check::expect(rows.size() > 100 && rows.front().size() == 10 && rows.back().size() == 10, "ten columns a row");
+        if (rows.size() < 2 || rows.back().size() != 10)
+            return;
+        check::near(rows[1][0] - rows[0][0], 4.0, 1e-9, "one row a 250 MHz period");
+
+        // the search runs before lock, and the trace ends 200 ns after lock in band 5
+        double lock_ns = 200 + figure(search.out, "lock_time_us") * 1e3;
+        double first_search = std::nan("");
+        double first_lock = std::nan("");
+        for (const auto& row : rows) {
+            if (row[1] == 2 && std::isnan(first_search))
+                first_search = row[0];
+            if (row[5] == 1 && std::isnan(first_lock))
+                first_lock = row[0];
+        }
+        check::expect(first_search < first_lock, "search state before lock");
+        check::near(first_lock, lock_ns, 4.0, "lock column rises at the lock time");
+        check::near(rows.back()[0], lock_ns + 200, 4.0, "trace ends 200 ns after lock");
+        check::expect(rows.back()[2] == 5 && rows.back()[4] == 1, "band 5 with the pump on at the end");
+        check::near(rows.back()[7], 0.775, 0.002, "Vctrl where band 5 gives 4 ns");
+        check::near(rows.back()[8], 4.0, 0.002, "line delay one period at the end");
+        check::near(rows.back()[9], 0, 0.5, "no error at the end");
+        check::expect(std::isnan(rows.front()[8]), "no line delay before enable");
+        double release_error = std::nan("");
+        for (const auto& row : rows)
+            if (row[4] == 1 && !std::isnan(row[9])) {
+                release_error = row[9];
+                break;
+            }
+        check::expect(release_error < -50, "P8 early at the first pairing after the release: " + std::to_string(release_error));
+
+        check::expect(run(model + " trace --params " + linear + " --ref-mhz 250").code == 2, "trace without --out exits 2");
+        Run unwritable = run(model + " trace --params " + linear + " --ref-mhz 250 --out no_such_dir/trace.txt");
+        check::expect(unwritable.code == 1 && has(unwritable.err, "no_such_dir/trace.txt"), "unwritable trace exits 1");
+        Run missing = run(model + " trace --params no_such.params --ref-mhz 250 --out cli_trace_missing.txt");
+        check::expect(missing.code == 1 && has(missing.err, "no_such.params"), "missing parameter file exits 1");
     });
 
     check::run("failures", [&] {

@@ -157,6 +157,20 @@ The error of cycle k is the buffered P8 rise launched by reference edge k minus 
 
 `bridl_model search --params FILE --ref-mhz F` prints `band` (the coarse code when the search ended), `cal_fail`, `locked` and `lock_time_us` of a cold start at F MHz.
 
+### trace
+
+`bridl_model trace --params FILE --ref-mhz F --out FILE [--after-lock-ns N]` runs the same cold start as `search` and writes it down, one row a reference period, from time zero until N ns after lock (default 1000). When the loop never locks, the trace ends where `search` would give up, or at `cal_fail`. It prints the same four figures as `search`, and a file without noise tables will do. `doc/plots/cold_start.py` draws the trace.
+
+| column | meaning |
+|---|---|
+| `time_ns` | time of the row, from time zero (`enable` rises at 200 ns) |
+| `state`, `coarse`, `preset`, `pump_en`, `lock`, `cal_fail` | the controller's state code and outputs |
+| `vctrl_v` | voltage on the loop capacitor |
+| `line_delay_ns` | buffered P0 to buffered P8 at the running period, `nan` until the bias lets the line run |
+| `error_ps` | the latest P8 rise against the buffered P0 of the next edge, `nan` in a period with no new pair |
+
+The rows are written by actions queued before the run starts, so the cold start, its band and its lock time are exactly those of `search`.
+
 ## Logic bench
 
 `bash model/logic.sh` builds the model if needed and runs `build/model/bridl_logic` on `tests/cases/model/{tt,ss,ff}.params` (written by `make characterise`) and on `tests/cases/model/design_range.params`, and checks `benches/start_bands.txt`. It prints a `pass` or `FAIL` line for each case, with a few figures of the run in parentheses, then `failures = N` and `cases = M`. Every failed case also goes to stderr with its reasons. A missing input fails the cases that need it and gives exit code 1. `bash model/logic.sh --build` only builds, which is the fault's build command. `--only PART` runs the cases whose name holds PART.
@@ -194,6 +208,6 @@ cmake --build build/model
 ctest --test-dir build/model
 ```
 
-CMake runs the Verilator of the PATH on `rtl/*.sv` (top `bridl_ctrl`, with `--public-flat-rw` so a bench can read the sequencer state). CTest runs four programs, and each ends with a line `N passed, N failed`. `params_test` reads a good file and rejects garbled, missing, repeated and unknown keys with file, line and key, a period slope outside 0 to 1, and a partial set of noise keys. `blocks_test` checks each block function against hand-worked answers, including the detector's sign, the sampler window's sign, the period correction on both sides and the snapshot decisions. `loop_test` runs the linear test loop (gain 1/12 a cycle) with the controller: the search band, the error after a 200 ps step cycle by cycle with and without a period slope of 0.3, the bandwidth against the closed form (also with 0.7 of the gain for that slope), a doubled pump current, a pump charge of half I times width, the worst over references in both orders, the noise shaping of each class against closed-form integrals, and the watchdog. `cli_test` runs both programs on good and broken inputs, and `step` and `search` on a file without noise tables.
+CMake runs the Verilator of the PATH on `rtl/*.sv` (top `bridl_ctrl`, with `--public-flat-rw` so a bench can read the sequencer state). CTest runs four programs, and each ends with a line `N passed, N failed`. `params_test` reads a good file and rejects garbled, missing, repeated and unknown keys with file, line and key, a period slope outside 0 to 1, and a partial set of noise keys. `blocks_test` checks each block function against hand-worked answers, including the detector's sign, the sampler window's sign, the period correction on both sides and the snapshot decisions. `loop_test` runs the linear test loop (gain 1/12 a cycle) with the controller: the search band, the error after a 200 ps step cycle by cycle with and without a period slope of 0.3, the bandwidth against the closed form (also with 0.7 of the gain for that slope), a doubled pump current, a pump charge of half I times width, the worst over references in both orders, the noise shaping of each class against closed-form integrals, and the watchdog. `cli_test` runs both programs on good and broken inputs, and `step` and `search` on a file without noise tables. For `trace` it checks that the band and lock time are those of `search`, that the file has one row a period and ends the given time after lock with the line at one period, that P8 is early at the first pairing after the release, and that a missing option, a missing parameter file and an unwritable output fail.
 
 `tests/cases/model/linear.params` and `design_range.params` are synthetic inputs written by `model/tests/make_params.py`.
