@@ -159,7 +159,7 @@ The error of cycle k is the buffered P8 rise launched by reference edge k minus 
 
 ### trace
 
-`bridl_model trace --params FILE --ref-mhz F --out FILE [--after-lock-ns N]` runs the same cold start as `search` and writes it down, one row a reference period, from time zero until N ns after lock (default 1000). When the loop never locks, the trace ends where `search` would give up, or at `cal_fail`. It prints the same four figures as `search`, and a file without noise tables will do. `doc/plots/cold_start.py` draws the trace.
+`bridl_model trace --params FILE --ref-mhz F --out FILE [--after-lock-ns N]` runs the same cold start as `search` and writes it down, one row a reference period, from time zero until N ns after lock (default 1000). When the loop never locks, the trace ends where `search` would give up, or at `cal_fail`. It prints the same four figures as `search`, and a file without noise tables will do. `doc/plots/plot.py cold` draws the trace.
 
 | column | meaning |
 |---|---|
