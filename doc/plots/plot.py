@@ -198,7 +198,7 @@ def cold(trace, out, label):
     else:
         lock_text = "no lock"
     delay_axes.set_title(f"Cold start at {float(match.group(1)):g} MHz, band search included, {lock_text}\n{label}",
-                         fontsize=8)
+                         fontsize=7)
     figure.tight_layout()
     save(figure, out, "cold", label)
 
