@@ -168,9 +168,9 @@ design, and 320 MHz at ss has never run on transistors.
 
 ![lock transient](doc/plots/lock_tt.png) ![tuning](doc/plots/tuning_tt.png) ![phase noise](doc/plots/phase_noise_tt.png)
 
-The tuning plot is drawn by `doc/plots/plot.py` from the CI run's vcdl bench at tt and the phase-noise plot by
-`doc/plots/phase_noise.py` from the noise table of its model bench at tt. The lock plot is still the earlier
-schematic run named in its title, because the loop bench's data file has changed its columns since.
+The plots are drawn by `doc/plots/draw.sh` from a copy of the clean-clone CI run of aaf498c, whose figures are
+the same as those of 484bf63 above, and each names that run in its title. The datasheet (`doc/datasheet.md`)
+shows them all, with every corner.
 
 Figures that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI
 prints at the end of every run.
