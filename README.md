@@ -169,8 +169,8 @@ design, and 320 MHz at ss has never run on transistors.
 ![lock transient](doc/plots/lock_tt.png) ![tuning](doc/plots/tuning_tt.png) ![phase noise](doc/plots/phase_noise_tt.png)
 
 The plots are drawn by `doc/plots/draw.sh` from a copy of the clean-clone CI run of aaf498c, whose figures are
-the same as those of 484bf63 above, and each names that run in its title. The datasheet (`doc/datasheet.md`)
-shows them all, with every corner.
+the same as those of 484bf63 above, and each names that run in its title. The datasheet shows them all, with
+every corner.
 
 Figures that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI
 prints at the end of every run.
