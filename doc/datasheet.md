@@ -22,8 +22,8 @@ a shorter delay.
 A tri-state detector compares buffered P8 with buffered P0 of the next reference edge, and a current-steering
 pump integrates the difference on a 2.4 pF MIM capacitor. In lock the line delay from P0 to P8 is exactly one
 reference period, so the eight cells split it into eighths. For example, at 250 MHz the line holds 4 ns and
-Pi rises i × 500 ps after P0. Every phase figure below takes the rising edge at the output of the P0 buffer as
-its reference.
+Pi rises i × 500 ps after P0. We take the rising edge at the output of the P0 buffer as the reference of every
+phase figure below.
 
 The detector only pairs P8 with the right reference edge when P8 starts early, so the controller never lets
 the pump run with P8 late. It first finds the band by a binary search on sampled phases, then sets Vctrl to
