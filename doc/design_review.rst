@@ -10,7 +10,7 @@ on transistors added RL1 to RL7 at the end of the table.
 The last column names the bench or run that covers the finding, with its figure. The figures are from the
 clean-clone CI run of commit 4769267 on the schematic, or from the runs that the README's results table names. A finding whose
 figure is not met yet stands on the pending list (``signoff/pending``). The rows DL1 to DL5 cite runs on the extracted
-line, most of them the clean-clone CI run of commit 484bf63.
+line, most of them the clean-clone CI runs of commits 484bf63 and aaf498c, and FL1 and FL2 the controller's flow.
 
 .. list-table::
    :header-rows: 1
@@ -236,8 +236,8 @@ line, most of them the clean-clone CI run of commit 484bf63.
      - high
      - vdd's track between the bias rails and the node tracks, and the channel order in_n, out_n, tail,
        out_p, in_p.
-     - The model bench's lock deck at every corner (period slope 0.30, 0.23 and 0.33 ns/ns at tt, ss and ff,
-       doc/notes/layout-node-coupling.md).
+     - The model bench's lock deck at every corner (period slope 0.3065, 0.2275 and 0.3305 ns/ns at tt, ss and
+       ff in the clean-clone CI run of aaf498c, doc/notes/layout-node-coupling.md).
    * - DL5
      - Node 0 was driven by cell 0, whose input came from the conditioning cell with the reference buffer's full
        swing, so it swung about 12 % more than the other nodes, and the drawn P0 buffer, which takes about
@@ -248,3 +248,18 @@ line, most of them the clean-clone CI run of commit 484bf63.
        read 15 to 21 ps early, since the node swing falls along the whole line.
      - ``spacing`` bench without mismatch on the extracted line at every corner (21.31, 20.17 and 18.82 ps in the
        clean-clone CI run of 484bf63); pending ``line_swing_gradient``.
+   * - FL1
+     - In the controller's flow, ``stall`` clears ``lock`` and status bit 0 without a clock. With a 2 ns bound
+       from the port and the outputs' external delays subtracted by OpenSTA, the path to ``lock`` was asked for
+       -4.25 ns and the path to ``reg_rdata[0]`` missed by 0.18 ns through the read mux.
+     - medium
+     - The asynchronous inputs take their input delay on ``clk_logic`` itself, ``stall`` to ``lock`` gets 2 ns
+       on top of the output delay, and ``stall`` to ``reg_rdata[0]`` the read mux's 4.5 ns of a register input.
+     - ``flow`` bench, ``setup_slack_ns`` and ``hold_slack_ns`` over the slow and fast corners
+       (doc/notes/flow-stall-bounds.md).
+   * - FL2
+     - The clock tree builder left one leaf driving 19 registers against the SDC's fanout limit of 16, and its
+       cluster settings did not change that at 99 sinks.
+     - low
+     - A fanout limit of 10 while the tree is built, 16 again afterwards.
+     - ``flow`` bench, ``violations`` after routing (doc/notes/flow-clock-leaf-fanout.md).

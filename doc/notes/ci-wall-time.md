@@ -220,3 +220,36 @@ in 28.5 s instead of 52.6 s (a second pair of runs back to back), with the same 
 moved the first P0 to P2 edges by 4 to 13 ps, probably because the kit's models take stress and diffusion
 sharing from nf (not checked). A merged netlist of the drawn line, given to signoff as its own extracted
 netlist, would need to keep the fingers' geometry as Magic extracts it before it can be used.
+
+## The drawn line in every bench: runs of 484bf63, f5bdf8a and aaf498c
+
+With the extracted line in every bench, the clean-clone run of 484bf63 took 3112 s (about 60 s of builds
+and layout, 41.2 minutes of rows and 9.6 minutes of faults). The run of f5bdf8a showed the same timeline in
+its folders' file times: the rows ended with compare at tt and ss, started 20 minutes in, and with cp at tt,
+which started 30 minutes in and took 8.3 minutes because every transient's operating point fell back to
+ngspice's transient operating point (doc/notes/cp-bench-klu-fallback.md). The fault phase was one model
+bench: characterisation and noise decks one after another, about 9 minutes.
+
+Changes in aaf498c:
+- `benches/model/run.sh` runs the loop filter, detector and sampler decks beside the chain of currents,
+  line and lock decks, and the static deck beside the lock deck.
+- The noise script runs the line's kick and cell decks in a second thread beside the buffer, bias and pump
+  decks, each deck its own ngspice process, and takes each deck's CPU time from its own process.
+- The cp bench shunts every node with 1 TOhm so that KLU solves its operating points.
+
+`signoff sim signoff/bridl.toml model --corner tt` then took 5 minutes 45 s of wall time, with the same
+figures to the last digit as the CI run of 484bf63 (random jitter 14.728 ps, bandwidth 4.7432 to 5.4295
+MHz). In the clean-clone run of aaf498c the cp bench took 290, 261 and 352 s of CPU at tt, ss and ff, and the
+fault phase 380 s. The run as a whole took 2992 s, with another flow job of two OpenROAD threads and other
+simulations on the machine for most of it, so its wall time is not that of CI alone. Its rows ended with
+compare at ff, which started 26.5 minutes in and took 15.7 minutes: 3.7 for the characterisation and 12 for
+the transistor loop, which waited for the model's lock point.
+
+Changes after aaf498c:
+- The compare bench starts its transistor loop from a table of the model's lock points
+  (`benches/model/compare_start.txt`) beside the characterisation, and fails when the model's lock point
+  moves more than 10 mV from the entry. The entries are the lock points that the model printed in the run of
+  aaf498c, so the transistor run starts exactly where it did.
+- The line deck runs one deck a point and the lock deck one deck a period, side by side. At ff the five line
+  points gave the same edges to the last printed digit as the run of aaf498c, and took 11 to 18 s of CPU
+  each instead of 70 s in a row.
