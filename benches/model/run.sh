@@ -41,7 +41,7 @@ params=$SIGNOFF_DIR/bridl.params
 simulate() {
   local deck=$1
   local log=$work/${deck%.sp}.log
-  if ! (cd "$work" && /usr/bin/time -a -o cpu.txt -f "$deck %U %S" ngspice -b "$deck" > "$log" 2>&1); then
+  if ! (cd "$work" && /usr/bin/time -a -o cpu.txt -f "$deck %U %S" nice -n "$niceness" ngspice -b "$deck" > "$log" 2>&1); then
     tail -20 "$log" >&2
     fail "ngspice stopped on $deck (log: $log)"
   fi
@@ -86,8 +86,11 @@ finish() {
 # a failed step leaves no deck running behind it
 trap 'kill "${!jobs[@]}" 2>/dev/null || true' EXIT
 
-# The compare bench's transistor loop needs no block measurement, so it runs beside them.
+# The compare bench's transistor loop needs no block measurement, so it runs beside them. It is the
+# bench's longest chain, so on a loaded machine the block measurements give way to it.
+niceness=0
 if [ "$mode" = compare ]; then
+  niceness=10
   bash "$here/compare.sh" transistors "$band" &
   jobs[$!]="the transistor loop"
 fi

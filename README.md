@@ -204,6 +204,18 @@ fault's model runs work in copies outside the project folder, which the monitor 
 Two aims are missed: the run is longer than the 45 minutes aimed at, and the cp bench at tt took 464 s, above
 half its 15-minute limit (450 s), where the same bench took 358 s in the CI run of 4769267.
 
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a
+passing item into a failing one.
+
+| fault | the slip | caught by |
+|---|---|---|
+| `harmonic_wrong_bit` | the controller's harmonic check reads P7 where it should read P5 | `logic` bench, `logic_bench` |
+| `loop_capacitor_two_plates` | the loop capacitor built from two of its four MIM plates | `model` bench, `bandwidth_high` (9.92 to 12.43 MHz in the fault run of the CI run of aaf498c) |
+| `pfd_reset_gate_long` | the detector's reset-gate pull-downs drawn 1.5 um long instead of 0.15 um | `pfd` bench, `pfd_overlap` (742 ps at tt in `signoff sim` on a patched copy of aaf498c) |
+| `crossed_buffer_inputs` (`signoff/vcdl.toml`) | buffer 4's inputs crossed in the layout script | LVS of the drawn line |
+
 ## The drawn delay line
 
 The delay line and its nine output buffers are drawn by `layout/vcdl.py` (`make layout`). Magic's sky130
