@@ -6,7 +6,7 @@ MODEL := build/model/bridl_model
 SIGNOFF := signoff
 PYTHON_EXE ?= python3
 
-.PHONY: all measure model layout unit lint loop vcdl pfd cp reset supply supply-split spacing spacing-mismatch logic characterise reset-fault loop-range loop-behavioural test clean
+.PHONY: all measure model layout unit lint loop vcdl pfd cp reset supply supply-split spacing spacing-mismatch logic characterise reset-fault loop-range crossings loop-behavioural test clean
 
 all: measure model
 
@@ -75,6 +75,17 @@ characterise: model
 loop-range: measure
 	$(SIGNOFF) sim benches/loop/range.toml loop_200 --corner ff
 	$(SIGNOFF) sim benches/loop/range.toml loop_320 --corner ss
+
+# each block's shortest bench once at the crossings of the supply and temperature ranges, outside CI
+# The vcdl bench simulates the extracted line, so the layout comes first.
+crossings: layout
+	mkdir -p build/crossings
+	sed -n '/^# Planted faults/q;p' $(CONFIG) > build/crossings/crossings.toml
+	cat benches/crossings/corners.toml >> build/crossings/crossings.toml
+	$(SIGNOFF) validate build/crossings/crossings.toml
+	bash benches/crossings/run.sh build/crossings/crossings.toml
+	/usr/bin/python3 -B benches/crossings/table.py build/crossings > build/crossings/crossings.md
+	cp build/crossings/crossings.md doc/crossings.md
 
 # the reset test on a copy of the RTL with a register left out of reset, outside CI
 reset-fault:

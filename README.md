@@ -284,6 +284,7 @@ Other targets:
 | `make spacing-mismatch` | 20 mismatch samples of the spacing bench and of the line mismatch deck, outside CI |
 | `make supply-split` | the supply bench with the ripple on one block at a time at ss, outside CI |
 | `make loop-range` | the transistor loop at 200 MHz at ff and 320 MHz at ss, outside CI |
+| `make crossings` | each block's shortest bench at the five crossings of the supply and temperature ranges, outside CI, written to `doc/crossings.md` (needs `PYTHON_EXE` for the layout) |
 | `make reset-fault` | the reset test on a copy of the RTL with a register left out of reset, outside CI |
 | `make loop-behavioural` | the development loop whose line, detector and pump are behavioural |
 
