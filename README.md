@@ -166,6 +166,14 @@ search, outside CI. On the design before the pump change, 200 MHz at ff ended in
 11111100 in band 0 at the slow preset (doc/notes/loop-range-200-ff.md). Neither end has been run on this
 design, and 320 MHz at ss has never run on transistors.
 
+`make crossings` runs each block's shortest bench at the five crossings of the supply and temperature
+ranges that CI does not reach, and writes `doc/crossings.md` (run at commit 9d3583f). Every row with a
+figure held there, and three failures are not mended yet. The bias oscillates after enable at -40 °C
+with high resistors (doc/notes/crossings-bias-cold-startup.md). At ss and -40 °C the drawn output
+buffers stop toggling at 320 MHz, so the vcdl bench gives no figure there
+(doc/notes/crossings-vcdl-buffers-cold.md). The mid preset does not settle within 320 ns at ss, -40 °C
+and 1.71 V (doc/notes/crossings-loopfilter-preset-cold.md).
+
 ![lock transient](doc/plots/lock_tt.png) ![tuning](doc/plots/tuning_tt.png) ![phase noise](doc/plots/phase_noise_tt.png)
 
 The tuning plot is drawn by `doc/plots/plot.py` from the CI run's vcdl bench at tt and the phase-noise plot by
