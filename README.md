@@ -169,6 +169,14 @@ search, outside CI. On the design before the pump change, 200 MHz at ff ended in
 11111100 in band 0 at the slow preset (doc/notes/loop-range-200-ff.md). Neither end has been run on this
 design, and 320 MHz at ss has never run on transistors.
 
+`make crossings` runs each block's shortest bench at the five crossings of the supply and temperature
+ranges that CI does not reach, and writes `doc/crossings.md` (run at commit 9d3583f). Every row with a
+figure held there, and three failures are not mended yet. The bias oscillates after enable at -40 °C
+with high resistors (doc/notes/crossings-bias-cold-startup.md). At ss and -40 °C the drawn output
+buffers stop toggling at 320 MHz, so the vcdl bench gives no figure there
+(doc/notes/crossings-vcdl-buffers-cold.md). The mid preset does not settle within 320 ns at ss, -40 °C
+and 1.71 V (doc/notes/crossings-loopfilter-preset-cold.md).
+
 ![lock transient](doc/plots/lock_tt.png) ![tuning](doc/plots/tuning_tt.png) ![phase noise](doc/plots/phase_noise_tt.png)
 
 The plots are drawn by `doc/plots/draw.sh` from a copy of the clean-clone CI run of aaf498c, whose figures are
@@ -358,6 +366,7 @@ Other targets:
 | `make loop-range` | the transistor loop at 200 MHz at ff and 320 MHz at ss, outside CI |
 | `make flow` | the controller through ORFS and the reset test on its routed netlist (`build/flow/`) |
 | `make flow-plot` | the picture of the routed controller from the last flow run |
+| `make crossings` | each block's shortest bench at the five crossings of the supply and temperature ranges, outside CI, written to `doc/crossings.md` (needs `PYTHON_EXE` for the layout) |
 | `make reset-fault` | the reset test on a copy of the RTL with a register left out of reset, outside CI |
 | `make loop-behavioural` | the development loop whose line, detector and pump are behavioural |
 
