@@ -10,7 +10,7 @@ on transistors added RL1 to RL7 at the end of the table.
 The last column names the bench or run that covers the finding, with its figure. The figures are from the
 clean-clone CI run of commit 4769267 on the schematic, or from the runs that the README's results table names. A finding whose
 figure is not met yet stands on the pending list (``signoff/pending``). The rows DL1 to DL5 cite runs on the extracted
-line, most of them the clean-clone CI runs of commits 484bf63 and aaf498c, and FL1 and FL2 the controller's flow.
+line, most of them the clean-clone CI runs of commits 484bf63 and aaf498c, FL1 and FL2 the controller's flow, and CR1 to CR3 the crossings of the specification's ranges.
 
 .. list-table::
    :header-rows: 1
@@ -263,3 +263,22 @@ line, most of them the clean-clone CI runs of commits 484bf63 and aaf498c, and F
      - low
      - A fanout limit of 10 while the tree is built, 16 again afterwards.
      - ``flow`` bench, ``violations`` after routing (doc/notes/flow-clock-leaf-fanout.md).
+   * - CR1
+     - At -40 °C with high resistors (ss at 1.71 and 1.89 V, ff with high passives) the bias does not start
+       after enable: vbg cycles between about 0.5 and 1.7 V every 110 to 120 ns, although the enabled
+       operating point holds at 1.20 V. Every other bench holds enable high, so CI does not see it.
+     - high
+     - None yet.
+     - ``make crossings`` (commit 9d3583f, doc/crossings.md, doc/notes/crossings-bias-cold-startup.md);
+       pending ``crossing_bias_startup``.
+   * - CR2
+     - At ss and -40 °C the drawn output buffers stop toggling at 320 MHz while the line's nodes switch, so the
+       vcdl bench has no figure there; at 250 MHz the buffer rises in 2.36 ns and falls in 3.29 ns.
+     - high
+     - None yet. It is the drawn buffer's delay of DL3 at its worst corner.
+     - ``make crossings`` (doc/notes/crossings-vcdl-buffers-cold.md); pending ``crossing_buffer_cold``.
+   * - CR3
+     - At ss, -40 °C and 1.71 V the loop filter's mid preset ends 6.4 mV from its level after 320 ns.
+     - low
+     - None yet.
+     - ``make crossings`` (doc/notes/crossings-loopfilter-preset-cold.md); pending ``crossing_preset_cold``.
