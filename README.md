@@ -39,8 +39,10 @@ ref_in -->| refbuf |--------->| cond -> cell0 -> cell1 -> ... -> cell8 -> dummy 
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 484bf63 on 2026-12-21 (`.ci/run`, which ends in
-`signoff run` on `signoff/bridl.toml` and `signoff/vcdl.toml`), unless the run column says otherwise. The delay
+Every figure below is from the clean-clone CI run of commit d6cab5f on 2026-12-21 (`.ci/run`, which ends in
+`signoff run` on `signoff/bridl.toml` and `signoff/vcdl.toml`), unless the run column says otherwise. The
+clean-clone runs of 484bf63 and aaf498c gave the same figures to the digits shown, apart from model_step_time at
+ff (12.88 % there). The delay
 line and its nine output buffers are simulated as extracted from their layout (capacitance only,
 `build/layout/vcdl.spice`), and every other block as its transistor schematic with estimated wire loads.
 Signoff's own tables call these runs "on the schematic", because the other blocks are not drawn yet.
@@ -66,13 +68,13 @@ Rows of the specification (limits as locked in `signoff/bridl.limits.toml` and `
 | bandwidth_low and bandwidth_high | 1.5 to 7.5 MHz | 4.743 to 5.429 | 4.892 to 5.624 | 4.785 to 5.652 | `model` bench, model |
 | random_jitter, estimate | at most 6 ps | missed: 14.73 | missed: 9.734 | missed: 18.11 | `model` bench, estimate |
 | lock_time, cold start with the band search | at most 5 us | 3.601 | 3.541 | 3.621 | `model` bench, model |
-| model_step_time | at most 20 % | 1.847 | missed: 35.90 | 12.88 | `compare` bench, transistors and model |
+| model_step_time | at most 20 % | 1.847 | missed: 35.90 | 12.87 | `compare` bench, transistors and model |
 | model_step_wave | at most 20 % | 9.252 | missed: 25.00 | 14.24 | `compare` bench, transistors and model |
 | logic_bench and logic_cases | 0 failures, at least 5 cases | 0 of 40 | | | `logic` bench (`bash model/logic.sh`), model |
 | reset_unknowns | 0 | 0 | | | `reset` test in Icarus |
-| flow_setup_slack, worst over the flow's slow and fast corners | at least 0 ns | 0.50 | | | `flow` bench, `signoff sim` on deaa036 |
-| flow_hold_slack, worst over the flow's slow and fast corners | at least 0 ns | 0.14 | | | `flow` bench, `signoff sim` on deaa036 |
-| flow_violations, routing DRC, antenna, slew, capacitance and fanout | 0 | 0 | | | `flow` bench, `signoff sim` on deaa036 |
+| flow_setup_slack, worst over the flow's slow and fast corners | at least 0 ns | 0.50 | | | `flow` bench |
+| flow_hold_slack, worst over the flow's slow and fast corners | at least 0 ns | 0.14 | | | `flow` bench |
+| flow_violations, routing DRC, antenna, slew, capacitance and fanout | 0 | 0 | | | `flow` bench |
 
 Design targets kept as the project's own rows:
 
@@ -83,7 +85,7 @@ Design targets kept as the project's own rows:
 | pfd_overlap, coincident inputs | at most 350 ps | 216.9 | 251.3 | 187.4 | `pfd` bench |
 | cp_mismatch over Vctrl 0.4 to 1.3 V | at most 1.5 % | 0.0117 | 0.0113 | 0.0174 | `cp` bench |
 | supply_time_step, P0 period spread at the supply bench's step | at most 1 ps | 0.53 | 0.92 | missed: 1.22 | `supply` bench |
-| netlist_reset_unknowns, reset test on the routed netlist | 0 | 0 | | | `flow` bench, `signoff sim` on deaa036 |
+| netlist_reset_unknowns, reset test on the routed netlist | 0 | 0 | | | `flow` bench |
 
 ### Before and after extraction
 
@@ -108,7 +110,7 @@ the line as it stood when it was judged.
 | bandwidth (MHz) | 3.78 to 3.94 / 3.55 to 3.78 / 4.62 to 5.10 | 4.743 to 5.429 / 4.892 to 5.624 / 4.785 to 5.652 |
 | random_jitter, estimate (ps) | 12.6 / 9.2 / 11.8 | 14.73 / 9.734 / 18.11 |
 | lock_time (us) | 3.60 / 3.54 / 3.62 | 3.601 / 3.541 / 3.621 |
-| model_step_time (%) | 35.9 / 2.79 / 131 | 1.847 / 35.90 / 12.88 |
+| model_step_time (%) | 35.9 / 2.79 / 131 | 1.847 / 35.90 / 12.87 |
 | model_step_wave (%) | 9.39 / 5.03 / 20.23 | 9.252 / 25.00 / 14.24 |
 
 Range, overlap, swing, lock and power hold with margin on the extracted line. The spacing and supply rows got
@@ -180,7 +182,7 @@ and 1.71 V (doc/notes/crossings-loopfilter-preset-cold.md).
 ![lock transient](doc/plots/lock_tt.png) ![tuning](doc/plots/tuning_tt.png) ![phase noise](doc/plots/phase_noise_tt.png)
 
 The plots are drawn by `doc/plots/draw.sh` from a copy of the clean-clone CI run of aaf498c, whose figures are
-the same as those of 484bf63 above, and each names that run in its title. The datasheet shows them all, with
+the same as those of d6cab5f above, and each names that run in its title. The datasheet shows them all, with
 every corner.
 
 Figures that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI
@@ -190,27 +192,30 @@ prints at the end of every run.
 
 CPU time of each bench at each corner in the same CI run, with every bench of both configurations running
 together on eight cores (user and system time of the processes of each run folder, read from /proc every 3 s),
-against the bench's limit in `signoff/bridl.toml` or `signoff/vcdl.toml`. The whole run took 51.9 minutes of
-wall time: about 1 for the builds, unit tests and layout, 41.2 for the rows and 9.6 for the planted faults. The
-fault's model runs work in copies outside the project folder, which the monitor did not read.
+against the bench's limit in `signoff/bridl.toml` or `signoff/vcdl.toml`. The whole run took 2276 s (37.9
+minutes) of wall time: about 1.2 minutes for the builds, unit tests and layout, 30.9 for the rows and 5.9 for
+the planted faults. The flow's CPU time is the sum of the CPU times that ORFS logs for each of its steps, since
+its processes work outside the run folders that the monitor reads.
 
 | bench | tt | ss | ff | limit |
 |---|---|---|---|---|
-| vcdl | 591 s | 560 s | 610 s | 35 min |
-| loop | 754 s | 710 s | 778 s | 35 min |
-| compare | 883 s | 874 s | 894 s | 40 min |
-| model | 521 s | 480 s | 570 s | 20 min |
-| spacing, nominal | 103 s | 100 s | 117 s | 20 min |
-| spacing, one mismatch sample at tt | 71 to 400 s (3416 s for all 20) | | | 20 min |
-| supply | 542 s | 538 s | 568 s | 25 min |
-| cp | 464 s | 258 s | 433 s | 15 min |
-| pfd | 120 s | 113 s | 119 s | 10 min |
-| spacing in `signoff/vcdl.toml` | 79 s | 78 s | 89 s | 20 min |
+| vcdl | 511 s | 484 s | 521 s | 35 min |
+| loop | 654 s | 633 s | 661 s | 35 min |
+| compare | 813 s | 787 s | 775 s | 40 min |
+| model | 493 s | 466 s | 529 s | 20 min |
+| spacing, nominal | 78 s | 79 s | 99 s | 20 min |
+| spacing, one mismatch sample at tt | 48 to 306 s (2652 s for all 20) | | | 20 min |
+| supply | 483 s | 475 s | 491 s | 25 min |
+| cp | 211 s | 185 s | 241 s | 15 min |
+| pfd | 106 s | 110 s | 94 s | 10 min |
+| flow, no corners | 447 s (7.2 minutes of wall time) | | | 25 min |
+| spacing in `signoff/vcdl.toml` | 89 s | 84 s | 101 s | 20 min |
 | logic, reset | under 3 s | | | 10 and 5 min |
-| flow, in `signoff sim` on deaa036 beside another CI run | 569 s (7.9 min of wall time) | | | 25 min |
 
-Two aims are missed: the run is longer than the 45 minutes aimed at, and the cp bench at tt took 464 s, above
-half its 15-minute limit (450 s), where the same bench took 358 s in the CI run of 4769267.
+Every bench stays below half its limit at every corner. The model bench at ff comes closest, at 44 % of its
+20 minutes. The run is inside the 45 minutes aimed at, because the model bench runs its independent decks side
+by side, the compare bench starts its transistor loop beside its block measurements, and the cp bench's
+operating points no longer fall back to a transient (doc/notes/ci-wall-time.md, doc/notes/cp-bench-klu-fallback.md).
 
 ### Planted faults
 
@@ -220,8 +225,8 @@ passing item into a failing one.
 | fault | the slip | caught by |
 |---|---|---|
 | `harmonic_wrong_bit` | the controller's harmonic check reads P7 where it should read P5 | `logic` bench, `logic_bench` |
-| `loop_capacitor_two_plates` | the loop capacitor built from two of its four MIM plates | `model` bench, `bandwidth_high` (9.92 to 12.43 MHz in the fault run of the CI run of aaf498c) |
-| `pfd_reset_gate_long` | the detector's reset-gate pull-downs drawn 1.5 um long instead of 0.15 um | `pfd` bench, `pfd_overlap` (742 ps at tt in `signoff sim` on a patched copy of aaf498c) |
+| `loop_capacitor_two_plates` | the loop capacitor built from two of its four MIM plates | `model` bench, `bandwidth_high` (9.92 to 12.43 MHz in the fault run of the CI run of d6cab5f) |
+| `pfd_reset_gate_long` | the detector's reset-gate pull-downs drawn 1.5 um long instead of 0.15 um | `pfd` bench, `pfd_overlap` (584.8 to 950.7 ps over the corners in the fault run of the CI run of d6cab5f) |
 | `crossed_buffer_inputs` (`signoff/vcdl.toml`) | buffer 4's inputs crossed in the layout script | LVS of the drawn line |
 
 ## The drawn delay line
@@ -264,7 +269,7 @@ every corner. A planted fault crosses the inputs of buffer 4, which LVS must cat
 own extraction, `build/layout/vcdl.spice`, which `layout/vcdl.py` writes with Magic: the sign-off's
 capacitance-only extraction, with the parallel fingers of each device merged into one instance with m and
 the fingers' mean junction areas. It runs in a third of the time of the sign-off's, which keeps one instance a
-finger (doc/notes/layout-back-in-the-loop.md). In the CI run of 484bf63 it ends in SIGNOFF PASS: DRC clean in both
+finger (doc/notes/layout-back-in-the-loop.md). In the CI run of d6cab5f it ends in SIGNOFF PASS: DRC clean in both
 decks, LVS matched, `drawn_spacing_error` 21.31, 20.17 and 18.82 ps at tt, ss and ff, and the planted fault
 caught by LVS.
 
@@ -315,7 +320,7 @@ sky130_fd_sc_hd Verilog cell models in Icarus and prints `netlist_unknown_output
 `netlist_reset_unknowns` holds at 0. A failed step, a missing report, a report it can't read or a netlist
 that doesn't simulate makes the bench fail.
 
-The routed block, from `signoff sim signoff/bridl.toml flow` on commit deaa036:
+The routed block, from the flow bench in the clean-clone CI run of d6cab5f:
 
 | figure | value |
 |---|---|
@@ -330,9 +335,10 @@ The routed block, from `signoff sim signoff/bridl.toml flow` on commit deaa036:
 
 ![routed controller](doc/plots/flow_bridl_ctrl.png)
 
-The picture is drawn from the routed GDS by `doc/plots/flow_layout.py` (`make flow-plot`). The flow bench
-took 569 s of CPU and 7.9 minutes of wall time in that run, with another CI run on the machine, against its
-25-minute limit. Detailed routing takes about 300 s of it. The bounds on `stall` first came out negative
+The picture is drawn from the routed GDS of `signoff sim signoff/bridl.toml flow` on commit deaa036, whose
+figures are the same as the CI run's, by `doc/plots/flow_layout.py` (`make flow-plot`). In the CI run the
+flow bench took 447 s of CPU and 7.2 minutes of wall time against its 25-minute limit. Detailed routing takes
+about 300 s of it. The bounds on `stall` first came out negative
 (doc/notes/flow-stall-bounds.md).
 
 ## Building and testing

@@ -215,8 +215,10 @@ band 2, checks it at the slow and fast presets, and locks 2.84 µs after `enable
 
 ## Results
 
-Every figure in this section comes from one run, the clean-clone CI run of commit aaf498c (`make test`, which
-ends in `signoff run` on the IP's configuration and on the drawn line's). In every transistor bench the delay
+Every figure in this section comes from one run, the clean-clone CI run of commit d6cab5f (`make test`, which
+ends in `signoff run` on the IP's configuration and on the drawn line's). The earlier clean-clone run of
+aaf498c, from which the plots are drawn, gave the same figures to the digits shown, apart from the model's
+agreement at ff (12.88 % there). In every transistor bench the delay
 line and its output buffers are the extracted layout (capacitance only), and every other block is its
 transistor schematic with estimated wire loads. Sign-off labels these figures "on the schematic", because
 those other blocks are not drawn yet. The loop model runs on parameters that its bench measures on the same
@@ -243,11 +245,12 @@ reason, and the IP's sign-off ends in SIGNOFF OPEN for that reason.
 | closed-loop bandwidth, 200 to 320 MHz | 1.5 to 7.5 MHz | 4.74 to 5.43 | 4.89 to 5.62 | 4.79 to 5.65 | model bench, loop model | met |
 | random jitter on P8, 10 kHz to 125 MHz, estimate | at most 6 ps | 14.73 | 9.734 | 18.11 | model bench, estimate | **unmet** |
 | cold-start lock, band search included, worst of 200 to 320 MHz | at most 5 µs | 3.601 | 3.541 | 3.621 | model bench, loop model | met |
-| model against transistors, 1/e time after the period step | at most 20 % | 1.847 | 35.90 | 12.88 | compare bench, loop model and transistor loop | **unmet** (ss) |
+| model against transistors, 1/e time after the period step | at most 20 % | 1.847 | 35.90 | 12.87 | compare bench, loop model and transistor loop | **unmet** (ss) |
 | model against transistors, worst error after the step | at most 20 % | 9.252 | 25.00 | 14.24 | compare bench, loop model and transistor loop | **unmet** (ss) |
 | logic bench failures and cases | 0 failures, at least 5 cases | 0 of 40 | | | logic bench, Verilated RTL around the loop model | met |
 | outputs unknown after reset | 0 | 0 | | | reset test, RTL in Icarus | met |
-| controller flow: setup slack, hold slack, violations | at least 0 ns, at least 0 ns, 0 | no figure | | | OpenROAD flow of the controller, not set up yet | **unmet** |
+| controller flow: setup slack, hold slack, violations | at least 0 ns, at least 0 ns, 0 | 0.50 ns, 0.14 ns, 0 | | | flow bench, ORFS on sky130hd at 80 MHz, worst of its slow and fast corners | met |
+| outputs unknown after reset, routed netlist | 0 | 0 | | | flow bench, reset test on the kit's cell models in Icarus | met |
 | stretch: phase spacing, 20 mismatch samples | at most 15 ps | no figure, 5 samples with no value | | | spacing bench at tt, extracted line | stretch, missed |
 | stretch: random jitter, estimate | at most 4 ps | 14.73 | 9.734 | 18.11 | model bench, estimate | stretch, missed |
 
@@ -258,11 +261,25 @@ over 2.35 ps short of the period), samples 9 and 10 lose a pulse in the line, an
 the transistor loop. At ss the transistor loop takes 83.0 ns to cover 1 - 1/e of the step against the model's
 53.2 ns, so the model's bandwidth at ss may read high until that is found.
 
-Three parts of the verification have not been run on this design. The transistor loop has locked at
-250 MHz only, since `make loop-range` (200 MHz at ff and 320 MHz at ss, with the controller's own search) has
-not been run on it. The block benches have not been run at the crossings of the specification's ranges (slow
-and cold, fast and hot at low supply). The controller's OpenROAD flow is not set up. The lock range rows above
-therefore rest on the vcdl bench's open-loop band table and on the loop model.
+The transistor loop has locked at 250 MHz only, since `make loop-range` (200 MHz at ff and 320 MHz at ss, with
+the controller's own search) has not been run on this design. The lock range rows above therefore rest on the
+vcdl bench's open-loop band table and on the loop model.
+
+### Crossings of the operating range
+
+`make crossings` ran each block's shortest bench once at five crossings that CI does not reach (commit
+9d3583f, doc/crossings.md): ss at -40 °C and 1.71 or 1.89 V, ff at 125 °C and 1.71 V, ss with low resistors
+and capacitors, and ff with high ones. Every row that gave a figure held there. Three failures are not mended
+yet and stand on the pending list:
+
+| crossing | block | what fails |
+|---|---|---|
+| ss at -40 °C (both supplies), ff with high passives | bias | does not start after enable; vbg cycles every 110 to 120 ns |
+| ss at -40 °C (both supplies) | drawn output buffers | stop toggling at 320 MHz, so the vcdl bench gives no figure there |
+| ss at -40 °C and 1.71 V | loop filter | the mid preset ends 6.4 mV from its level after 320 ns |
+
+Until these are mended, Bridl is specified from -40 to 125 °C only where the CI corners and the crossings that
+passed reach.
 
 ### Design targets of the project
 
@@ -288,9 +305,10 @@ The drawn line's own configuration judges the layout. It ends in SIGNOFF PASS in
 | phase spacing on the extracted line, no mismatch (spacing bench) | 21.31, 20.17 and 18.82 ps at tt, ss and ff, at most 30 ps, met |
 | planted fault, crossed inputs of buffer 4 | caught by LVS |
 
-The IP's configuration also carries two planted faults, and both were caught. A harmonic check that reads
-the wrong phase gave 3 failures in the logic bench, and a loop capacitor of two plates instead of four gave
-12.43 MHz of bandwidth at ff.
+The IP's configuration also carries three planted faults, and all were caught. A harmonic check that reads
+the wrong phase gave 3 failures in the logic bench, a loop capacitor of two plates instead of four gave
+12.43 MHz of bandwidth at ff, and the detector's reset gate drawn ten times long gave 584.8 to 950.7 ps of
+overlap.
 
 ### Random jitter by source
 
@@ -334,7 +352,8 @@ at the 9.74 times that the drawn line needed for its routing, and its MIM capaci
 | div4 | 186 | 0 | 1807 |
 | macro, estimate | | | 228,639 (about 0.23 mm²) |
 
-The controller is not in the table, because its OpenROAD flow is not set up yet.
+The controller `bridl_ctrl`, routed by the flow in the same run, is 599 cells (99 flip-flops) in 6475 µm² of
+cell area, taps included, on a die of 117.08 by 117.08 µm (13,708 µm²). It is not in the macro estimate above.
 
 ## Power
 

@@ -253,3 +253,10 @@ Changes after aaf498c:
 - The line deck runs one deck a point and the lock deck one deck a period, side by side. At ff the five line
   points gave the same edges to the last printed digit as the run of aaf498c, and took 11 to 18 s of CPU
   each instead of 70 s in a row.
+- The compare bench's block measurements run at nice 10, so that on a loaded machine the transistor loop,
+  the bench's longest chain, keeps its core.
+
+The clean-clone run of d6cab5f, with the controller's flow and the detector fault added and nothing else on
+the machine, took 2276 s: 1.2 minutes of builds, unit tests and layout, 30.9 of rows and 5.9 of faults. Compare
+at ff started 20.6 minutes into the rows and ended with them, 10.2 minutes later. Every figure is the same as
+in the run of aaf498c, apart from model_step_time at ff (12.87 against 12.88 %).
