@@ -196,9 +196,9 @@ Every case also checks that each pump release came after a too-short snapshot an
 | `reg_relock_off` | automatic relock off, then a stall | held with lock low, lock-lost set, a restart relocks |
 | `reset_during_search` | `rst_n` low for 100 ns during the search | reset values on every output, then the same band and lock within 5 µs |
 
-The planted fault `tests/faults/harmonic_wrong_bit.patch` makes the harmonic check read P2, and the harmonic cases then fail.
+The planted fault `tests/faults/harmonic_wrong_bit.patch` makes the harmonic check read P7 where it should read P5, and the harmonic cases then fail.
 
-On the present design `sampler_window_ff_199` fails, and it stays in as a listed miss. Band 0 at the slow preset is only 77 ps longer than the period at ff and 199 MHz, short of the 84 ps sampler window, so the check ends in cal_fail (doc/notes/model-slow-check-ff.md).
+`sampler_window_ff_199` failed on an earlier design, where band 0 at the slow preset was only 77 ps longer than the period at ff and 199 MHz, short of the 84 ps sampler window (doc/notes/model-slow-check-ff.md). On the parameter files of the drawn line it passes (band 0, lock in 3.64 µs, in the clean-clone CI run of d6cab5f).
 
 ## Build and tests
 
