@@ -268,7 +268,9 @@ line, most of them the clean-clone CI runs of commits 484bf63 and aaf498c, FL1 a
        after enable: vbg cycles between about 0.5 and 1.7 V every 110 to 120 ns, although the enabled
        operating point holds at 1.20 V. Every other bench holds enable high, so CI does not see it.
      - high
-     - None yet.
+     - None yet. The strong start-up kick overshoots the core and the error amplifier then drives it to zero.
+       A kick a quarter as strong starts at every condition in a copy, but settles the swing in 621 ns at ss,
+       beyond the sequencer's 0.5 us bias wait.
      - ``make crossings`` (commit 9d3583f, doc/crossings.md, doc/notes/crossings-bias-cold-startup.md);
        pending ``crossing_bias_startup``.
    * - CR2
