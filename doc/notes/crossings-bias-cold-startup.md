@@ -63,7 +63,7 @@ The enabled operating point does not move. A copy of the testbench that runs .op
 
 ## Runs
 
-Each condition is one `signoff sim build/crossings/crossings.toml bias --corner NAME` in its own folder, three at a time, on a copy of 1383a4b with the change (the branch biasfix, commit c239124, not merged). The "before" start-up times at tt, ss and ff are from the same command on commit 1383a4b, and at ff_hot_low and ss_rc_low from `doc/crossings.md`.
+Each condition is one `signoff sim build/crossings/crossings.toml bias --corner NAME` in its own folder, three at a time, on a copy of 1383a4b in which analog/bias.spice has `l=8` in place of `l=2` on XSU_K and XSU_C and nothing else changed. The "before" start-up times at tt, ss and ff are from the same command on commit 1383a4b, and at ff_hot_low and ss_rc_low from `doc/crossings.md`.
 
 | condition | vbg (V) | DAC current (µA) | start-up before (ns) | start-up after (ns) | swing settling after (ns) |
 |---|---|---|---|---|---|
