@@ -5,7 +5,8 @@ set -euo pipefail
 config=${1:?usage: run.sh CONFIG}
 sweep=$(dirname "$config")
 runs=$sweep/runs
-corners="ss_cold_low ss_cold_high ff_hot_low ss_rc_low ff_rc_high"
+corners=$(sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"$/\1/p' "$(dirname "$0")/corners.toml")
+[ -n "$corners" ] || { echo "crossings: no corner in benches/crossings/corners.toml" >&2; exit 1; }
 # longest first, so that the short benches fill in behind them
 benches="vcdl cp loopfilter vreg pfd sampler outbuf refbuf div4 bias"
 workers=4

@@ -6,7 +6,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-CROSSINGS = ["ss_cold_low", "ss_cold_high", "ff_hot_low", "ss_rc_low", "ff_rc_high"]
+# the crossings in the order of benches/crossings/corners.toml
+CORNERS = Path(__file__).with_name("corners.toml")
+CROSSINGS = [corner["name"] for corner in tomllib.loads(CORNERS.read_text())["corner"]]
 
 # bench: (figure, meaning, value that the bench itself asks for)
 FIGURES = {
