@@ -55,7 +55,7 @@ Rows of the specification (limits as locked in `signoff/bridl.limits.toml` and `
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | range_short, shortest line delay | at most 3.125 ns | 1.976 | 2.479 | 1.604 | `vcdl` bench |
-| range_long, longest line delay | at least 5.0 ns | 8.948 | 11.79 | 6.948 | `vcdl` bench |
+| range_long, longest line delay, each band clocked at a period equal to its delay | at least 5.0 ns | 8.948 | 11.79 | 6.948 | `vcdl` bench |
 | band_overlap, least overlap of neighbouring bands | at least 10 % | 13.11 | 15.01 | 13.41 | `vcdl` bench |
 | static_phase_error | at most 40 ps | 2.336 | 2.075 | 2.853 | `loop` bench with the controller |
 | lock_tt and lock_all, locked at 250 MHz | 1 | 1 | 1 | 1 | `loop` bench with the controller |
@@ -80,12 +80,16 @@ Design targets kept as the project's own rows:
 
 | row | target | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_long_target, slow end | at least 5.35 ns | 8.948 | 11.79 | 6.948 | `vcdl` bench |
+| range_long_target, slow end, each band clocked at a period equal to its delay | at least 5.35 ns | 8.948 | 11.79 | 6.948 | `vcdl` bench |
 | swing_ratio, node 8 over node 1 | at least 95 % | 99.50 | 99.56 | 99.76 | `vcdl` bench |
 | pfd_overlap, coincident inputs | at most 350 ps | 216.9 | 251.3 | 187.4 | `pfd` bench |
 | cp_mismatch over Vctrl 0.4 to 1.3 V | at most 1.5 % | 0.0117 | 0.0113 | 0.0174 | `cp` bench |
 | supply_time_step, P0 period spread at the supply bench's step | at most 1 ps | 0.53 | 0.92 | missed: 1.22 | `supply` bench |
 | netlist_reset_unknowns, reset test on the routed netlist | 0 | 0 | | | `flow` bench |
+
+With a 200 MHz reference the slowest bands pass no edge to P8 near the bottom of the Vctrl window at tt and ss
+and on fast silicon at 125 °C, and the sampler reads such a line as all zeros; the long end of the lock range
+is reached at a higher Vctrl.
 
 ### Before and after extraction
 

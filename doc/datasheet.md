@@ -182,6 +182,10 @@ The sequencer goes through these states after `enable` rises.
 | locked | pump on, `lock` high | loss of lock, back to the search (or held when automatic relock is off) |
 | held | pump off, mid preset | restart, or `enable` low |
 
+The band is held while locked. A large move of the die temperature after the search (for example from -40
+to 125 °C at tt and 250 MHz) can take Vctrl past `vc_high` or `vc_low`. Lock then ends, and with automatic
+relock the controller searches again, so the phases are out of place until lock returns.
+
 Each search and check step waits `settle` cycles plus three for the sampler and the synchroniser, then takes
 four snapshots. With the reset values the logic's own count from `enable` to lock is as below.
 
@@ -233,7 +237,7 @@ reason, and the IP's sign-off ends in SIGNOFF OPEN for that reason.
 | row | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
 | shortest line delay P0 to P8, top band, Vctrl 1.3 V | at most 3.125 ns | 1.976 | 2.479 | 1.604 | vcdl bench, extracted line | met |
-| longest line delay P0 to P8, band 0, Vctrl 0.4 V | at least 5 ns | 8.948 | 11.79 | 6.948 | vcdl bench, extracted line | met |
+| longest line delay P0 to P8, band 0, Vctrl 0.4 V, each band clocked at a period equal to its delay | at least 5 ns | 8.948 | 11.79 | 6.948 | vcdl bench, extracted line | met |
 | least overlap of neighbouring bands | at least 10 % | 13.11 | 15.01 | 13.41 | vcdl bench, extracted line | met |
 | static phase error, \|mean P8 - P0\| in lock | at most 40 ps | 2.336 | 2.075 | 2.853 | loop bench with the controller, extracted line | met |
 | transistor loop locked at 250 MHz | 1 | 1 | 1 | 1 | loop bench with the controller, extracted line | met |
@@ -253,6 +257,10 @@ reason, and the IP's sign-off ends in SIGNOFF OPEN for that reason.
 | outputs unknown after reset, routed netlist | 0 | 0 | | | flow bench, reset test on the kit's cell models in Icarus | met |
 | stretch: phase spacing, 20 mismatch samples | at most 15 ps | no figure, 5 samples with no value | | | spacing bench at tt, extracted line | stretch, missed |
 | stretch: random jitter, estimate | at most 4 ps | 14.73 | 9.734 | 18.11 | model bench, estimate | stretch, missed |
+
+With a 200 MHz reference the slowest bands pass no edge to P8 near the bottom of the Vctrl window at tt and ss
+and on fast silicon at 125 °C, and the sampler reads such a line as all zeros; the long end of the lock range
+is reached at a higher Vctrl.
 
 The bands behind the first three rows are drawn in the tuning plots, and the mismatch samples in the spacing
 plot. In the mismatch run, samples 5 and 11 end with a search that did not settle within 1 ps (sample 11 turns
@@ -285,7 +293,7 @@ passed reach.
 
 | row | target | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| longest line delay of band 0 | at least 5.35 ns | 8.948 | 11.79 | 6.948 | vcdl bench, extracted line | met |
+| longest line delay of band 0, each band clocked at a period equal to its delay | at least 5.35 ns | 8.948 | 11.79 | 6.948 | vcdl bench, extracted line | met |
 | swing at node 8 over node 1, every band at both fine ends | at least 95 % | 99.50 | 99.57 | 99.76 | vcdl bench, extracted line | met |
 | UP and DN overlap with coincident inputs | at most 350 ps | 216.9 | 251.3 | 187.4 | pfd bench, schematic | met |
 | pump mismatch over Vctrl 0.4 to 1.3 V | at most 1.5 % | 0.0117 | 0.0113 | 0.0174 | cp bench, schematic | met |
@@ -392,9 +400,9 @@ project, and `bash doc/plots/draw.sh draw` draws them all from it with `doc/plot
 ![tuning at ff](plots/tuning_ff.png)
 
 The delay of every band at both ends of the fine range, from the vcdl bench's run log at tt, ss and ff on the
-extracted line (`plot.py tuning`). The bench measures only the two ends, so the dashed lines between them are
-no more than a guide. The dotted lines mark the lock range of 3.125 to 5 ns, and every corner covers it with
-overlapping bands.
+extracted line (`plot.py tuning`), each band clocked at a period equal to its delay. The bench measures only
+the two ends, so the dashed lines between them are no more than a guide. The dotted lines mark the lock range
+of 3.125 to 5 ns, and every corner covers it with overlapping bands.
 
 ### Lock transient
 
