@@ -182,9 +182,9 @@ The sequencer goes through these states after `enable` rises.
 | locked | pump on, `lock` high | loss of lock, back to the search (or held when automatic relock is off) |
 | held | pump off, mid preset | restart, or `enable` low |
 
-The band is held while locked. A large move of the die temperature after the search (for example from -40
-to 125 °C at tt and 250 MHz) can take Vctrl past `vc_high` or `vc_low`. Lock then ends, and with automatic
-relock the controller searches again, so the phases are out of place until lock returns.
+The band is held while locked, so a large move of the die temperature after the search (for example from
+-40 to 125 °C at tt and 250 MHz) can take Vctrl past `vc_high` or `vc_low` and end lock; with automatic
+relock the search then runs again, and the phases are out of place until lock returns.
 
 Each search and check step waits `settle` cycles plus three for the sampler and the synchroniser, then takes
 four snapshots. With the reset values the logic's own count from `enable` to lock is as below.

@@ -80,9 +80,9 @@ otherwise. Writing 1 to the restart bit does the same from search, check, pull-i
 clears `cal_fail`. A restart during reset or the bias wait is ignored. `enable` low returns to reset from
 any state.
 
-The band is held while locked. A large move of the die temperature after the search (for example from -40
-to 125 °C at tt and 250 MHz) can take Vctrl past `vc_high` or `vc_low`. Lock then ends, and with automatic
-relock the controller searches again, so the phases are out of place until lock returns.
+The band is held while locked, so a large move of the die temperature after the search (for example from
+-40 to 125 °C at tt and 250 MHz) can take Vctrl past `vc_high` or `vc_low` and end lock; with automatic
+relock the search then runs again, and the phases are out of place until lock returns.
 
 Outputs are registered and follow the state that the sequencer enters on the same edge.
 
